@@ -1,0 +1,22 @@
+* integ1: the first integrator (parent) = ota1 + sc1 + two bootstrapped input switches.
+* Ports: vinp vinn = the input legs after the bench's 5 kOhm source resistors; outp outn = x1.
+* Wire loads are estimates until the block is drawn (architecture section 3): 20 fF on each
+* inter-block net and 2 % of each MIM to substrate on its bottom plate (Cs1 2 pF on sp/sn: 40 fF;
+* Ci1 8 pF on the outputs: 160 fF; CMFB sense caps 0.2 pF on the outputs: 4 fF).
+.subckt integ1 vinp vinn vrefp vrefn vcmx vcmo ib p1 p1b p1d p1db p2 p2b p2d p2db
++ dacp dacpb dacn dacnb outp outn vdd vss
+* input sampling: bottom plates of Cs1 follow the input in p1d (bottom-plate sampling)
+xbsp vinp sp p1d p1db vdd vss bootsw
+xbsn vinn sn p1d p1db vdd vss bootsw
+xsc sp sn vrefp vrefn vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
++ sump sumn outp outn cmfb vdd vss sc1
+* OTA: inn is sump, inp is sumn, so Ci1 from sump to outp closes a negative loop
+xota sumn sump outp outn cmfb cmref ib vdd vss ota1
+* estimated wire and bottom-plate loads (removed once drawn and extracted)
+cwsp sp vss 60f
+cwsn sn vss 60f
+cwop outp vss 184f
+cwon outn vss 184f
+cwsump sump vss 20f
+cwsumn sumn vss 20f
+.ends integ1

@@ -1,0 +1,49 @@
+* ota1: fully differential folded-cascode OTA with regulated (gain-boosted) NMOS cascodes, PMOS input;
+* the first integrator's OTA of gridsense_modulator.
+* outp - outn = +A (inp - inn). cmfb drives a 1/4 share of the NMOS folding sinks (raising it lowers the
+* output CM); the other 3/4 are gated by cmref, the diode-connected replica of both sink parts at their
+* nominal density (its noise is common to both sides). cmfb's load is the two share gates, 1.6 pF (an .ac
+* at tt); the share gives the CM loop a range of about +-25 % of the sink current. cmref: about 33 kOhm at
+* 1 kHz, decoupled by the main sinks' gates (tens of pF).
+* ib: the bias cell sinks 5 uA out of this pin into a diode-connected PMOS (one unit: 5 uA at 20u/8u).
+* Currents at tt (5 uA in ib): tail 70, top sources 2 x 35, boosters 2 x 3, replicas 2.1 + 1.75, ib 5:
+* about 149 uA (ota1_dc at tt). The current follows the bias: about 0.6x at ss_cold, 1.7x at ff_hot.
+* The input pair's gate capacitance, about 11 pF a side, sits on the summing nodes: beta is about 0.38 in p2
+* (loop gain over A0 in ota1_loop), the price of a 1/f noise of about 4 uVrms in the band.
+* Why boosted: the kit's sg13_lv NMOS reaches gm/gds of only 25 to 45, so a plain NMOS cascode over the
+* sinks gives about 52 dB; a one-transistor booster per side adds about 25x.
+* Noise (1/f dominates the 8 kHz band; the kit's PMOS 1/f is about twice the NMOS's per area): large
+* gate areas and low gm in the sinks and top sources, whose noise reaches the input as (gm/gm_pair)^2.
+.subckt ota1 inp inn outp outn cmfb cmref ib vdd vss
+* ---- PMOS current sources, all L = 8u at one density (5 uA per 20u/8u, Vov about 0.25 V) ----
+XMb   ib   ib   vdd vdd sg13_lv_pmos w=20u l=8u           ; diode of the ib input, 1 unit (5 uA)
+XMt   tail ib   vdd vdd sg13_lv_pmos w=280u l=8u ng=14    ; tail 14 units = 70 uA: slew current 35 uA a side at tt
+XMtp  ap   ib   vdd vdd sg13_lv_pmos w=140u l=8u ng=7     ; top source outp side, 7 units = 35 uA; 1120 um2 and low gm for 1/f noise
+XMtn  an   ib   vdd vdd sg13_lv_pmos w=140u l=8u ng=7     ; matched to XMtp
+* ---- input pair: 1600 um2 each for 1/f noise, weak inversion for headroom at vcmx = 0.3 V ----
+XM1   fn   inp  tail tail sg13_lv_pmos w=800u l=2u ng=80  ; inp side, drains into the outn fold (inp up lowers outn); bulk at source: no body effect
+XM2   fp   inn  tail tail sg13_lv_pmos w=800u l=2u ng=80  ; inn side, matched to XM1
+* ---- NMOS folding sinks, 70 uA a side: 3/4 on cmref (long, 1/f), 1/4 on cmfb (shorter: a lighter gate on cmfb) ----
+XMsp  fp   cmref vss vss sg13_lv_nmos w=240u l=12u ng=30  ; main sink part, Vov about 0.15 V, 2880 um2 for 1/f noise; 8u fingers like its replica
+XMsn  fn   cmref vss vss sg13_lv_nmos w=240u l=12u ng=30  ; matched to XMsp
+XMfp  fp   cmfb vss vss sg13_lv_nmos w=32u l=4u ng=30     ; CMFB share of the sink, about 1/4 of its current; fingers like its replica
+XMfn  fn   cmfb vss vss sg13_lv_nmos w=32u l=4u ng=30         ; matched
+* ---- regulated NMOS cascodes ----
+XMcnp outp gp   fp  vss sg13_lv_nmos w=20u l=0.5u ng=4    ; NMOS cascode 35 uA; short and narrow: small gate load for its booster, Vdsat about 0.1 V
+XMcnn outn gn   fn  vss sg13_lv_nmos w=20u l=0.5u ng=4    ; matched
+XMgp  gp   fp   vss vss sg13_lv_nmos w=8u l=4u            ; booster, 3 uA: holds fp at its Vgs; sized between sink saturation at ff_hot and output swing at ss_cold
+XMgn  gn   fn   vss vss sg13_lv_nmos w=8u l=4u            ; matched
+XMlp  gp   ib   vdd vdd sg13_lv_pmos w=12u l=8u            ; booster load 0.6 unit = 3 uA
+XMln  gn   ib   vdd vdd sg13_lv_pmos w=12u l=8u            ; matched
+XCgp  gp   vss  cap_cmim w=12.9u l=12.9u                   ; booster compensation 0.25 pF: its loop's UGB about 20 MHz, under the fp pole; bottom plate on vss
+XCgn  gn   vss  cap_cmim w=12.9u l=12.9u                   ; matched
+XMcpp outp vbp2 ap  vdd sg13_lv_pmos w=160u l=0.5u ng=16  ; PMOS cascode 35 uA, wide for a low Vdsat (swing at ff_hot); gm/gds about 100: no boost
+XMcpn outn vbp2 an  vdd sg13_lv_pmos w=160u l=0.5u ng=16  ; matched
+* ---- cmref: diode-connected replica of both sink parts (one finger each, 1/30) ----
+XMb2  cmref ib  vdd vdd sg13_lv_pmos w=8.5u l=8u          ; 2.1 uA: the sink current over 30, trimmed 9 % low so cmfb sits within 7 to 27 mV of cmref
+XMr1  cmref cmref vss vss sg13_lv_nmos w=8u l=12u         ; replica of XMsp: one of its 30 fingers
+XMr2  cmref cmref vss vss sg13_lv_nmos w=1.067u l=4u     ; replica of XMfp: one of its 30 fingers
+* ---- vbp2 (PMOS cascode gate) ----
+XMr3  vbp2 cmref vss vss sg13_lv_nmos w=8u l=12u          ; about 1.75 uA sink at the main sink density
+XMd3  vbp2 vbp2 vdd vdd sg13_lv_pmos w=1u l=2u            ; PMOS diode: Vsg = cascode Vsg + the top sources' Vsd (0.17 V at ss_cold, 0.3 V at ff_hot)
+.ends ota1

@@ -1,0 +1,82 @@
+# run.tcl: the project's test command (make test).
+# 1. Runs every tests/test_*.tcl; each prints one line per case, 'ok NAME' or 'not ok NAME: why'.
+#    A failing case named in tests/known_misses stays in and is counted as a listed miss (it does not
+#    fail the run); any other failing case, a crash or a script that prints no case fails.
+# 2. Runs the whole sign-off, `signoff run signoff/gridsense.toml`: SIGNOFF PASS or SIGNOFF OPEN (all
+#    that failed is on signoff/pending) passes; FAIL, ERROR, PARTIAL or no verdict fails.
+# 3. Prints signoff/pending, then the line 'N passed, N failed'.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set passed 0
+set failed 0
+set misses {}
+
+set known {}
+if {[file exists tests/known_misses]} {
+    set fh [open tests/known_misses]
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend known [lindex $line 0]
+    }
+    close $fh
+}
+
+foreach script [lsort [glob -nocomplain tests/test_*.tcl]] {
+    set cases 0
+    set status [catch {exec tclsh $script 2>@1} out]
+    foreach line [split $out \n] {
+        if {[regexp {^ok (\S+)} $line -> name]} {
+            incr cases; incr passed
+            puts "PASS $name"
+        } elseif {[regexp {^not ok (\S+)(.*)$} $line -> name why]} {
+            incr cases
+            if {$name in $known} {
+                lappend misses $name
+                puts "MISS $name$why (listed in tests/known_misses)"
+            } else {
+                incr failed
+                puts "FAIL $name$why"
+            }
+        } elseif {$line ne ""} {
+            puts "     $line"
+        }
+    }
+    if {$status != 0 && $cases == 0} {
+        incr failed
+        puts "FAIL $script: exited with an error and ran no case"
+    } elseif {$cases == 0} {
+        incr failed
+        puts "FAIL $script: ran no case"
+    }
+}
+
+file mkdir build
+puts "== signoff run signoff/gridsense.toml (log: build/signoff_run.log)"
+set status [catch {exec signoff run signoff/gridsense.toml >& build/signoff_run.log} err]
+set fh [open build/signoff_run.log]
+set log [read $fh]
+close $fh
+puts $log
+set lines [split [string trim $log] \n]
+set verdict [string trim [lindex $lines end]]
+if {$verdict eq "SIGNOFF PASS" || $verdict eq "SIGNOFF OPEN"} {
+    incr passed
+    puts "PASS signoff_run ($verdict)"
+} else {
+    incr failed
+    puts "FAIL signoff_run (last line: '$verdict')"
+}
+
+puts "== signoff/pending (what is not met or not built yet)"
+if {[file exists signoff/pending]} {
+    set fh [open signoff/pending]
+    puts [string trimright [read $fh]]
+    close $fh
+} else {
+    incr failed
+    puts "FAIL signoff/pending is missing"
+}
+if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure met while designing, in a few lines: symptom, cause, fix. Newest last.
+
+## ota1, ota2, bias (first cut)
+- **Gain 52 dB with a plain NMOS cascode.** Cause: the kit's NMOS gm/gds is only 25 to 45 and a
+  longer L barely helps. Fix: a one-transistor booster on each NMOS cascode (ota1, ota2).
+- **ota1_dc read a gain of 0.25 with the outputs at 0.03 V.** Cause: the bench's ideal CM loop drove cmfb
+  to -12 V. Fix: the bench's CM loop is clamped to 0 to 0.8 V.
+- **Bias start-up stayed on (its node at 0.47 V) and raised the current.** Cause: the pull-down was too
+  weak in weak inversion. Fix: pull-down 20u/0.5u, injecting device L = 2u.
+- **Gain over +-0.3 V was 49 dB at ss_cold.** Cause: vcmo = 0.45 V sat below the middle of the
+  folded cascode's swing window. Fix: vcmo = VDD/2 (a change from the plan's "about 0.50 V", which
+  moves x1 and x2 to a CM of VDD/2).
+- **A wide booster cost 15 dB at ff_hot.** Cause: the fold node follows the booster's VGS, which moves
+  about 0.17 V over the corners. Fix: booster 8u/4u as a compromise.
+- **cmfb pinned at 0 V.** Cause: the replica's fingers were narrower than the sink's (narrow-width effect),
+  a current error beyond the CMFB share's range. Fix: the replica is one finger of the real device (this
+  also cut ota2's CM error from -25 mV to -2.5 mV).
+- **Baseband noise 17.7 uV at 125 C.** Cause: 1/f noise of short top sources, the sinks and the pair (the
+  kit's PMOS 1/f is about twice the NMOS's per area). Fix: large-area, low-gm devices: 4.1 uV.
+- **Gain at +0.3 V fell 8 dB at ff_hot.** Cause: the PMOS cascode's saturation voltage was 0.3 V. Fix:
+  cascode widened to 160u, its bias diode re-sized.
+- **f_cl read 177 MHz from the output's -3 dB point.** Cause: direct capacitive feedthrough from Cs1
+  through Ci1. Fix: f_cl is taken from the loop gain, |T/(1+T)|.
+- **noise.tcl could not read the white level.** Cause: ngspice returns a scalar for a single-point .noise,
+  so indexing it failed. Fix: no index.
+
+## bootsw, sc1, sc2, summer (first cut)
+- **bootsw gate stuck half-on after turn-off (g at 0.72 V in the off phase).** Cause: the PMOS gate node
+  was held at the bottom plate by a device gated by g itself, so it latched. Fix: a pull-up from vdd gated
+  by ctl.
+- **bootsw bottom plate dragged below vss at turn-on (-0.26 V, 1.58 V gate-drain at ff_hot).** Cause: the
+  bottom-plate reset device let go at the instant the boot cap began to charge the gate. Fix: that device
+  gated by ctlb delayed through two inverters, made 4u; the PMOS gate device reduced to 3u.
+- **sc1's p2 top-plate switch too resistive (1.99 kOhm at 0.65 V, ss_cold).** Cause: its PMOS at L = 0.3u.
+  Fix: PMOS 20u at minimum L, NMOS 16u/0.5u: 1.10 kOhm.
+- **Summer top-plate CM drifting from 0.73 V to 0.22 V over 300 clocks at ss_cold.** Cause: with the bottom
+  plates only shorted p to n, the CM has no reference and decays about 2 % a clock. Fix: weak 0.15u/8u
+  transmission gates from each bottom plate to its own input in p2; the CM holds at 0.334 V from clock 10
+  (weights 1 : 8.04 : 10.05 at ss_cold, up to 0.5 uA differential load on the OTA outputs in p2).
+- **sc2's summing-node CM wandered between 0.39 and 0.45 V.** Cause: no CM charge crosses Cs2 when the
+  bottom plates are only shorted. Fix: the bottom plates are also tied to vcmo in p2d; the CM converges
+  to about 0.29 V.
+
+## comp, clkgen (first cut)
+- **Wrong decision for +1 mV at ff_hot, v not held, decision_ns = 488.** Cause: a NOR latch fed directly
+  from the StrongARM outputs loaded op and on differently by its state, so the comparator tended to
+  toggle from one decision to the next (an input-referred memory above 1 mV). Fix: inverters with a raised
+  switching point isolate op and on, with a NAND SR latch behind them: memory <= 0.4 mV.
+- **Kickback of 16 mV CM on the 1.14 pF summer node at tt (10.6 mV at ss_cold).** Cause: the input pair's
+  channel charge and the tail node's jump at the decision. Attempts: a 13.5 fF MIM to cmpb (8.3 / 9.9 mV),
+  9.4 fF (5.9 / 7.0 / 11.9 mV, not tracking the corners), a dummy PMOS on cmpb (its edge too early:
+  15 / 11 / 18 mV), dummies driven by a 0.5u/0.3u inverter (6.4 / 3.2 / 10.5 mV) and by 1u/0.6u
+  (3.5 / 2.4 / 6.5 mV). Fix: input-sized dummy PMOS on each input driven by a 1.5u/0.9u inverter timed
+  to the tail node's rise: 3.3 / 3.6 / 4.1 mV (tt / ss_cold / ff_hot).
+- **"could not find a valid modelname".** Cause: the kit's sg13_lv devices are subcircuits. Fix: instance
+  names start with X.
+
+## Whole modulator (integration)
+- **ota1's booster loops oscillate in the loop (gp 375 to 445 mV peak to peak at about 85 MHz from clock
+  5 on, tt).** Cause: the booster's output node is high-impedance and lightly loaded while the fold node
+  carries the large input pair and sinks, so the local loop's unity-gain frequency lies far above the fold
+  node's pole; the main-loop benches (Tian injection at the summing nodes, the DC transfer) cannot see a
+  local loop. Fix: see the booster compensation in ota1/ota2 and the booster-loop figures in ota1_loop.
+- **'Timestep too small' at the input node vinp.** Cause: the bootstrapped switches dump their gate charge
+  into a node with only 5 kOhm and no capacitance in the netlist. Fix: the parent carries the estimated
+  20 fF wire load on vinp and vinn too (architecture section 3: each inter-block net), as it does elsewhere.
+- **The comparator sat at its metastable point (op = on = 0.58 V for 56 mV in) with a loose charge
+  tolerance (chgtol 1e-13).** Cause: a simulator effect, not the circuit: with large implicit (Gear) steps
+  across the decision the latch's unstable mode is integrated as a decaying one, and the charge-based
+  step control ignores fF nodes. Fix: mod_dc keeps the default charge tolerance and uses voltage-based
+  step control (newtrunc), which follows the latch's nodes.
