@@ -25,9 +25,8 @@ Vip sigp 0 PWL(0 0 1u {vcm+0.25})
 Vin sign 0 PWL(0 0 1u {vcm-0.25})
 Rsp sigp vinp 5k
 Rsn sign vinn 5k
-* clock train, held low from the middle of the step clock's p2 on (a 1 us transfer phase)
-Vtr ctr 0 PULSE(0 {vdd} {t0} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-Bclk clk 0 V = time < {tfall+tclk/4} ? v(ctr) : 0
+* 33 clock pulses (32 ordinary clocks and the step clock's p1), then clk stays low: a 1 us transfer
+Vclk clk 0 PULSE(0 {vdd} {t0} 0.2n 0.2n {tclk/2-0.2n} {tclk} 33)
 * v = 1 for the ordinary clocks, 0 for the step clock (changed in its p1, while the DAC phases are low)
 Vv v 0 PWL(0 0 1u {vdd} {tstepclk+tclk/4} {vdd} {tstepclk+tclk/4+0.2n} 0)
 

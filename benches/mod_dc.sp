@@ -39,6 +39,12 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 .save v(dout) v(vinp) v(vinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ysp) v(xdut.ysn)
 + v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.vcmx) i(Vvdd) i(Vrp) i(Vrn) i(Vip) i(Vin) v(pv) v(pt) v(pf)
 * the step is a sixteenth of the clock period, so the linearized grid holds the sampling instants
+* Step control for 577 clocks of the whole circuit. The comparator's and the latches' nodes hold a
+* few fF: with the default charge tolerance (1e-14 C) a full swing on them is below the truncation
+* error's floor, and large Gear steps across a decision settle the StrongARM into its metastable
+* point or flip a resolved latch (docs/failures.md). chgtol = 1e-15 C makes the step control follow
+* them; Newton's absolute tolerances are relaxed to 0.1 nA and 10 uV, far below any figure here.
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 30.517578125n {tstop}
 
 .control

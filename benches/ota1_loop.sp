@@ -22,7 +22,9 @@ ota1_loop: ota1 with the first integrator's capacitors frozen in each phase, dif
 * keeps |vod| above -3 dB far beyond the loop's bandwidth), cl_gain_lf (vod against the differential
 * bottom-plate drive at 1 kHz: Cs1/Ci1 = 0.25 checks the capacitors),
 * out_cm_v and sum_cm_v (operating point of the p2 copy's output CM and summing-node CM), out_cm_p1_v,
-* sum_cm_p1_v, beta_p2, loop_gain_db (p2, at 1 kHz).
+* sum_cm_p1_v, beta_p2, loop_gain_db (p2, at 1 kHz); booster loop (p side, both copies): boost_gain_p1_db,
+* boost_gain_p2_db (at 1 kHz), pm_boost_p1_deg, pm_boost_p2_deg, boost_ugb_p1_mhz, boost_ugb_p2_mhz,
+* pm_boost_deg (the lower) and boost_ugb_mhz (its crossover).
 Vdd vdd 0 {vdd}
 * ================= copy 2: frozen in p2 =================
 XB2 ib1_2 ib2_2 vcmx2 vcmo2 vdd 0 bias
@@ -70,37 +72,18 @@ Lc1 cmd1 cmfb1 1G
 * and v(gp), giving the 2x2 impedance matrix Z of the two nodes with everything else in place (the
 * main loop, the n side, the loads). Cutting the loop at this node pair gives
 * Tb = -(Z_gf Z_fg)/(Z_ff Z_gg) = -A H, A = v(gp)/v(fp) with fp driven (the booster with gp's real load),
-* H = v(fp)/v(gp) with gp driven (the cascode's source into fp's real load). 1 + Tb = 0 holds exactly at the closed-loop poles that involve the
-* pair, so Tb's crossover and phase margin judge the booster loop. The sources are 0 A in every other run.
+* H = v(fp)/v(gp) with gp driven (the cascode's source into fp's real load). 1 + Tb = 0 holds exactly at
+* the closed-loop poles that involve the pair, so Tb's crossover and phase margin judge the booster loop
+* (the n side is its mirror). The sources are 0 A in every other run. The booster's large-signal test
+* (ring_mv, a transient) is in ota1_dc: this bench's 1 GH DC paths stop a transient at its first step.
 Ibf1 0 x1.fp dc 0 ac 0
 Ibg1 0 x1.gp dc 0 ac 0
 Ibf2 0 x2.fp dc 0 ac 0
 Ibg2 0 x2.gp dc 0 ac 0
-* ================= copy 3: p1 hold, transient after a large differential step =================
-* As copy 1 (no injection sources), plus 1 pF from each summing node to a bench step of +-1 V
-* (1 ns edges, at 20 ns): 1 pC a side across Ci1 8 pF, a 0.125 V step a side, 0.25 V differential
-* at the output. ring_mv: the largest peak-to-peak of gp and of gn over the last 100 ns of a 300 ns hold.
-XB3 ib1_3 ib2_3 vcmx3 vcmo3 vdd 0 bias
-Vs3 vdd ib2_3 0.45
-X3 sumn3 sump3 outp3 outn3 cmfb3 cmref3 ib1_3 vdd 0 ota1
-Lsp3 sump3 vcmx3 1G
-Lsn3 sumn3 vcmx3 1G
-Cip3 sump3 outp3 8p
-Cin3 sumn3 outn3 8p
-Cfp3 outp3 cmfb3 0.25p
-Cfn3 outn3 cmfb3 0.25p
-Clp3 outp3 0 1.058p
-Cln3 outn3 0 1.058p
-Bc3 cmd3 0 V = max(0, min(0.8, v(cmref3) + 30*((v(outp3)+v(outn3))/2 - v(vcmo3))))
-Lc3 cmd3 cmfb3 1G
-Cjp3 sump3 jp3 1p
-Cjn3 sumn3 jn3 1p
-Vjp3 jp3 0 pwl(0 0 20n 0 21n -1)
-Vjn3 jn3 0 pwl(0 0 20n 0 21n 1)
 .control
 set num_threads=1
 save v(sump2) v(sumn2) v(gn2) v(outp2) v(outn2) v(sump1) v(sumn1) v(gn1) v(outp1) v(outn1) i(vip2) i(vip1)
-+ v(x1.fp) v(x1.gp) v(x2.fp) v(x2.gp) v(x3.gp) v(x3.gn) v(outp3) v(outn3)
++ v(x1.fp) v(x1.gp) v(x2.fp) v(x2.gp)
 op
 let ocm = (v(outp2)+v(outn2))/2
 let scm = (v(sump2)+v(sumn2))/2
@@ -199,8 +182,8 @@ meas ac fb1 when mb1=1 fall=1
 meas ac fb2 when mb2=1 fall=1
 meas ac qb1 find pb1 at=$&fb1
 meas ac qb2 find pb2 at=$&fb2
-let pmb1 = 180 + qb1
-let pmb2 = 180 + qb2
+let pmb1 = 180 + qb1 - 360*floor((180 + qb1 + 180)/360)
+let pmb2 = 180 + qb2 - 360*floor((180 + qb2 + 180)/360)
 let pmb = pmb1
 let fbm = fb1/1e6
 if pmb2 < pmb1
@@ -215,29 +198,5 @@ echo "boost_ugb_p1_mhz = $&fb1m"
 echo "boost_ugb_p2_mhz = $&fb2m"
 echo "pm_boost_deg = $&pmb"
 echo "boost_ugb_mhz = $&fbm"
-* ---- run 6: copy 3, p1 hold after a 0.25 V differential output step ----
-alter @ibg1[acmag] = 0
-alter @ibg2[acmag] = 0
-tran 0.1n 320n 0 0.5n
-let vodst = v(outp3) - v(outn3)
-meas tran od0 find vodst at=19n
-meas tran od1 find vodst at=320n
-let step3 = od1 - od0
-echo "ring_step_v = $&step3"
-meas tran gpmax max v(x3.gp) from=220n to=320n
-meas tran gpmin min v(x3.gp) from=220n to=320n
-meas tran gnmax max v(x3.gn) from=220n to=320n
-meas tran gnmin min v(x3.gn) from=220n to=320n
-let rgp = (gpmax - gpmin)*1000
-let rgn = (gnmax - gnmin)*1000
-let ring = rgp
-if rgn > rgp
-  let ring = rgn
-end
-meas tran gpmx0 max v(x3.gp) from=21n to=120n
-meas tran gpmn0 min v(x3.gp) from=21n to=120n
-let rg0 = (gpmx0 - gpmn0)*1000
-echo "ring_first100_mv = $&rg0"
-echo "ring_mv = $&ring"
 .endc
 .end

@@ -35,8 +35,16 @@ XMgp  gp   fp   vss vss sg13_lv_nmos w=8u l=4u            ; booster, 3 uA: holds
 XMgn  gn   fn   vss vss sg13_lv_nmos w=8u l=4u            ; matched
 XMlp  gp   ib   vdd vdd sg13_lv_pmos w=12u l=8u            ; booster load 0.6 unit = 3 uA
 XMln  gn   ib   vdd vdd sg13_lv_pmos w=12u l=8u            ; matched
-XCgp  gp   vss  cap_cmim w=12.9u l=12.9u                   ; booster compensation 0.25 pF: its loop's UGB about 20 MHz, under the fp pole; bottom plate on vss
-XCgn  gn   vss  cap_cmim w=12.9u l=12.9u                   ; matched
+* booster compensation (uncompensated, the booster loop crossed near 117 MHz with -6 deg at tt and oscillated
+* near 85 MHz in the modulator: gp's pole alone was far too high): 0.2 pF in series with 6 kOhm from gp to vss.
+* The cap puts the booster loop's crossover at 20 to 25 MHz over the corners (above p2's closed-loop bandwidth,
+* 15 to 18 MHz at tt and ss_cold, and below fp's pole near 130 MHz); the resistor's zero (130 MHz) gives back
+* phase, and its plateau (gm_booster x 6 kOhm, about 0.5 at tt by hand) keeps the loop gain below 1 above it.
+* Margin 73 deg at tt, 77 at ss_cold, 61 at ff_hot (ota1_loop). No DC path: the gain figures are unchanged.
+XRzp  gp   zp   vss rppd w=1u l=23u                        ; 6 kOhm lead zero in series with XCgp; 1u wide for matching
+XRzn  gn   zn   vss rppd w=1u l=23u                        ; matched
+XCgp  zp   vss  cap_cmim w=11.5u l=11.5u                   ; 0.2 pF booster compensation; bottom plate (MINUS) on vss, top plate on zp
+XCgn  zn   vss  cap_cmim w=11.5u l=11.5u                   ; matched
 XMcpp outp vbp2 ap  vdd sg13_lv_pmos w=160u l=0.5u ng=16  ; PMOS cascode 35 uA, wide for a low Vdsat (swing at ff_hot); gm/gds about 100: no boost
 XMcpn outn vbp2 an  vdd sg13_lv_pmos w=160u l=0.5u ng=16  ; matched
 * ---- cmref: diode-connected replica of both sink parts (one finger each, 1/30) ----

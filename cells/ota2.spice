@@ -27,6 +27,14 @@ XMgp  gp   fp   vss vss sg13_lv_nmos w=8u l=2u            ; booster 1 uA, weaker
 XMgn  gn   fn   vss vss sg13_lv_nmos w=8u l=2u            ; matched
 XMlp  gp   ib   vdd vdd sg13_lv_pmos w=4u l=0.5u          ; booster load 0.4 unit = 1 uA
 XMln  gn   ib   vdd vdd sg13_lv_pmos w=4u l=0.5u          ; matched
+* booster compensation (uncompensated, the booster loop crossed near 176 MHz with 13 deg at tt): 0.05 pF in
+* series with 15 kOhm from gp to vss. The cap puts the crossover near 30 to 48 MHz (above ota2's closed-loop
+* bandwidth, below its fp pole); the resistor's zero (210 MHz) gives back phase; its plateau (gm_booster x
+* 15 kOhm, about 0.5 at tt by hand) stays under 1. Margin 75 deg at tt, 72 at ff_hot (ota2_dc).
+XRzp  gp   zp   vss rppd w=1u l=58u                        ; 15 kOhm lead zero in series with XCgp; gm_booster x 15 kOhm under 1
+XRzn  gn   zn   vss rppd w=1u l=58u                        ; matched
+XCgp  zp   vss  cap_cmim w=5.8u l=5.8u                     ; 0.05 pF booster compensation; bottom plate (MINUS) on vss, top plate on zp
+XCgn  zn   vss  cap_cmim w=5.8u l=5.8u                     ; matched
 XMcpp outp vbp2 ap  vdd sg13_lv_pmos w=9u l=0.5u          ; PMOS cascode 5 uA, Vdsat about 0.1 V
 XMcpn outn vbp2 an  vdd sg13_lv_pmos w=9u l=0.5u          ; matched
 * ---- cmref: diode-connected sink replica ----

@@ -62,7 +62,23 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   5 on, tt).** Cause: the booster's output node is high-impedance and lightly loaded while the fold node
   carries the large input pair and sinks, so the local loop's unity-gain frequency lies far above the fold
   node's pole; the main-loop benches (Tian injection at the summing nodes, the DC transfer) cannot see a
-  local loop. Fix: see the booster compensation in ota1/ota2 and the booster-loop figures in ota1_loop.
+  local loop. The booster loop crossed at 117 MHz with -6 deg of margin (ota2's at 176 MHz with 13 deg).
+  Fix: a series 6 kOhm rppd and 0.2 pF cap_cmim from each booster output to vss in ota1 (15 kOhm and
+  0.05 pF in ota2): margins >= 60.6 deg (ota1) and >= 72 deg (ota2) at every corner, printed as
+  ota1_loop.pm_boost_deg and ota2_dc.pm_boost2_deg, with a ring-down transient in ota1_dc and ota2_dc.
+- **ota1_loop's transients stopped at their first step ('timestep too small').** Cause: its 1 GH
+  inductor DC paths and AC forcing through a 1 F cap. Fix: the booster loop is measured by current
+  injection into fp and gp (Tb = -(Zgf Zfg)/(Zff Zgg)); the ring transient moved to ota1_dc.
+- **1 GOhm DC paths instead of 1 GH moved ota1_loop's operating point at ss_cold** (summing-node CM 0.36
+  to 0.44 V, output CM 0.31 V, probably gate leakage through the large input pair). Fix: 1 GH kept.
+- **ota2's ring copy with a 100 MOhm CM path found a false operating point at ss_cold** (outputs at
+  6 mV, the original copy's cmfb dragged to the clamp). Fix: 10 MOhm.
+- **The booster compensation slows ota1's large-signal recovery** (ring_mv 1.22 mV at ss_cold after a
+  0.25 V step: the input pair is fully steered, the cascode cuts off and the booster pulls its gate to
+  0 V, then recovers at 1.7 uA into 0.3 pF). Attempts: 0.25 pF shunt, no resistor: 8.6 mV; 8 kOhm with
+  0.15 pF: 1.05 mV but the booster margin at ff_hot fell to 53 deg; 6 kOhm with 0.2 pF: 1.22 mV; a diode
+  clamp fp to gp and a Miller cap gp to fp did not help. Open: a current-limited booster or folding sinks
+  larger than the tail (pending).
 - **'Timestep too small' at the input node vinp.** Cause: the bootstrapped switches dump their gate charge
   into a node with only 5 kOhm and no capacitance in the netlist. Fix: the parent carries the estimated
   20 fF wire load on vinp and vinn too (architecture section 3: each inter-block net), as it does elsewhere.
