@@ -16,11 +16,11 @@ check-tools:
 
 sim: check-tools
 	@mkdir -p build
-	signoff sim $(CONFIG) mod_dc --corner tt --at fs_in=$(FS) | tee build/sim.log
+	signoff sim $(CONFIG) mod_dc --corner tt --samples 0 --at fs_in=$(FS) | tee build/sim.log
 	@tclsh scripts/sim_summary.tcl build/sim.log $(FS)
 
 bench: check-tools
-	signoff sim $(CONFIG) $(B) --corner $(C)
+	signoff sim $(CONFIG) $(B) --corner $(C) --samples 0
 
 test: check-tools
 	@tclsh tests/run.tcl

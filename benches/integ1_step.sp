@@ -43,6 +43,10 @@ Vpv pv 0 {vdd}
 Vpf pf 0 {tfall}
 
 .save v(x1p) v(x1n) v(p2) v(xi1.sump) v(xi1.sumn) v(pv) v(pf)
+* reltol 1e-4 (from the configuration) for the 0.05 % band; Newton's absolute tolerances at 0.1 nA
+* and 10 uV and a 1e-15 C charge tolerance, as in mod_dc (the clock generator's and the switches' fF
+* nodes; with the defaults the first clock edge stopped with 'timestep too small' at ss_cold)
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 0.1n {tstop} 0 0.5n
 
 .control

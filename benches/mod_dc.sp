@@ -39,12 +39,32 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 .save v(dout) v(vinp) v(vinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ysp) v(xdut.ysn)
 + v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.vcmx) i(Vvdd) i(Vrp) i(Vrn) i(Vip) i(Vin) v(pv) v(pt) v(pf)
 * the step is a sixteenth of the clock period, so the linearized grid holds the sampling instants
-* Step control for 577 clocks of the whole circuit. The comparator's and the latches' nodes hold a
-* few fF: with the default charge tolerance (1e-14 C) a full swing on them is below the truncation
-* error's floor, and large Gear steps across a decision settle the StrongARM into its metastable
-* point or flip a resolved latch (docs/failures.md). chgtol = 1e-15 C makes the step control follow
-* them; Newton's absolute tolerances are relaxed to 0.1 nA and 10 uV, far below any figure here.
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
+* Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator"):
+* - the comparator's and the latches' nodes hold a few fF. Large implicit (Gear) steps across a
+*   decision settle the StrongARM into its metastable point or flip a resolved latch, and the
+*   charge-based step control does not see fF nodes. Vstep is a bench-side source that drives only a
+*   1 MOhm resistor: its corners, every 0.15 ns from 9.5 ns to 17 ns after each falling clock edge,
+*   are breakpoints: ngspice lands on each and restarts there with a step of a tenth of the gap
+*   (15 ps), so no step in that window exceeds 0.15 ns. That window holds the comparator's
+*   clock edge and decision at all three corners (cmp rises 10.0 ns after clk falls at ff_hot, 10.9 ns
+*   at tt and 13.7 ns at ss_cold; decided 0.2 to 1.0 ns later) and the next switch events.
+* - outside that window the charge tolerance is 1e-13 C: a 28-clock run took half the time that
+*   chgtol = 3e-15 everywhere took, with the same decisions.
+* - rshunt = 1e12 (1 TOhm from every node to ground, below any junction's leakage) gives the floating
+*   capacitor nodes a DC path.
+.option reltol=1e-3 chgtol=1e-13 rshunt=1e12
+Vstep tstep_guard 0 PWL(0 0 {tclk/2+9.50n} 1 {tclk/2+9.65n} 0 {tclk/2+9.80n} 1 {tclk/2+9.95n} 0 
++ {tclk/2+10.10n} 1 {tclk/2+10.25n} 0 {tclk/2+10.40n} 1 {tclk/2+10.55n} 0 {tclk/2+10.70n} 1 
++ {tclk/2+10.85n} 0 {tclk/2+11.00n} 1 {tclk/2+11.15n} 0 {tclk/2+11.30n} 1 {tclk/2+11.45n} 0 
++ {tclk/2+11.60n} 1 {tclk/2+11.75n} 0 {tclk/2+11.90n} 1 {tclk/2+12.05n} 0 {tclk/2+12.20n} 1 
++ {tclk/2+12.35n} 0 {tclk/2+12.50n} 1 {tclk/2+12.65n} 0 {tclk/2+12.80n} 1 {tclk/2+12.95n} 0 
++ {tclk/2+13.10n} 1 {tclk/2+13.25n} 0 {tclk/2+13.40n} 1 {tclk/2+13.55n} 0 {tclk/2+13.70n} 1 
++ {tclk/2+13.85n} 0 {tclk/2+14.00n} 1 {tclk/2+14.15n} 0 {tclk/2+14.30n} 1 {tclk/2+14.45n} 0 
++ {tclk/2+14.60n} 1 {tclk/2+14.75n} 0 {tclk/2+14.90n} 1 {tclk/2+15.05n} 0 {tclk/2+15.20n} 1 
++ {tclk/2+15.35n} 0 {tclk/2+15.50n} 1 {tclk/2+15.65n} 0 {tclk/2+15.80n} 1 {tclk/2+15.95n} 0 
++ {tclk/2+16.10n} 1 {tclk/2+16.25n} 0 {tclk/2+16.40n} 1 {tclk/2+16.55n} 0 {tclk/2+16.70n} 1 
++ {tclk/2+16.85n} 0 {tclk/2+17.00n} 1 {tclk} 0) td={t0} r=0
+Rstep tstep_guard 0 1meg
 .tran 30.517578125n {tstop}
 
 .control

@@ -6,6 +6,9 @@
 #   x2_eq_error      rms of (x2[n+1] - x2[n] - k2 x1[n]) / rms of k2 x1[n]
 #   y_eq_error       rms of (y[n] - (60 u + 480 x1 + 600 x2) / 1140) / rms of the prediction
 #   x1_peak_v, x2_peak_v  the largest |x1| and |x2| in the window (differential)
+#   decision_errors  clocks where v disagrees with the sign of the summer output while that output
+#                    is beyond +-30 mV (about 5 sigma of the comparator's offset): a comparator that
+#                    decides wrong, or a latch that loses its decision
 # The loop equations are those of architecture section 1 (k1 = 1/4, k2 = 0.4, summer 1 : 8 : 10);
 # the three errors answer the second review's case 1 (a dead second integrator or summer path).
 # Sampling grid: the deck's .tran step is T/16 and the clock starts at t0 = 8 T, so clock n rises at
@@ -63,6 +66,7 @@ proc sample {n phase col} {
 set ones 0
 set s1 0.0; set p1 0.0; set s2 0.0; set p2 0.0; set sy 0.0; set py 0.0
 set x1peak 0.0; set x2peak 0.0
+set wrong 0
 for {set n $first} {$n < $first + $count} {incr n} {
     set v [expr {[sample $n 15 1] > $vdd / 2.0 ? 1 : 0}]
     incr ones $v
@@ -81,6 +85,7 @@ for {set n $first} {$n < $first + $count} {incr n} {
     set p2 [expr {$p2 + $d2 * $d2}]
     set sy [expr {$sy + pow($y - $yp, 2)}]
     set py [expr {$py + $yp * $yp}]
+    if {abs($y) > 0.030 && ($y > 0) != $v} { incr wrong }
     set x1peak [expr {max($x1peak, abs($x1))}]
     set x2peak [expr {max($x2peak, abs($x2))}]
 }
@@ -95,3 +100,4 @@ puts [format "x2_eq_error = %.4f" [expr {sqrt($s2 / $p2)}]]
 puts [format "y_eq_error = %.4f" [expr {sqrt($sy / $py)}]]
 puts [format "x1_peak_v = %.4f" $x1peak]
 puts [format "x2_peak_v = %.4f" $x2peak]
+puts "decision_errors = $wrong"

@@ -24,6 +24,7 @@ proc write_record {dir loop fs_in} {
         } else {
             set ys [expr {(60.0 * $u + 480.0 * $x1 + 600.0 * $x2) / 1140.0}]
         }
+        if {$loop eq "flipped" && $n % 50 == 0 && abs($ys) > 0.03} { set v [expr {1 - $v}] }
         set per($n) [list $x1 $x2 $ys $v]
         set x1next [expr {$x1 + $k1 * ($u - 0.5 * (2 * $v - 1))}]
         if {$loop ne "x2dead"} { set x2 [expr {$x2 + $k2 * $x1}] }

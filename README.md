@@ -24,7 +24,9 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+No sign-off run yet.
+<!-- results:end -->
 
 ## Use
 

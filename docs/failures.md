@@ -79,11 +79,27 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   0.15 pF: 1.05 mV but the booster margin at ff_hot fell to 53 deg; 6 kOhm with 0.2 pF: 1.22 mV; a diode
   clamp fp to gp and a Miller cap gp to fp did not help. Open: a current-limited booster or folding sinks
   larger than the tail (pending).
-- **'Timestep too small' at the input node vinp.** Cause: the bootstrapped switches dump their gate charge
-  into a node with only 5 kOhm and no capacitance in the netlist. Fix: the parent carries the estimated
-  20 fF wire load on vinp and vinn too (architecture section 3: each inter-block net), as it does elsewhere.
-- **The comparator sat at its metastable point (op = on = 0.58 V for 56 mV in) with a loose charge
-  tolerance (chgtol 1e-13).** Cause: a simulator effect, not the circuit: with large implicit (Gear) steps
-  across the decision the latch's unstable mode is integrated as a decaying one, and the charge-based
-  step control ignores fF nodes. Fix: mod_dc keeps the default charge tolerance and uses voltage-based
-  step control (newtrunc), which follows the latch's nodes.
+- **'Timestep too small' at the input node vinp, at a random clock (3.9 us to 226 us into mod_dc,
+  depending on the step options). Open.** What was seen: Newton fails at vinp while p1 switches (19.5 ns
+  after clk rises, or 5 to 10 ns after it falls), with the clock generator's delay nodes mid-swing; the
+  node has 5 kOhm to the source and almost no capacitance, and takes the charge of the bootstrapped
+  switches and the summer's input gates. Tried: 20 fF of wire on vinp/vinn (kept: architecture section 3,
+  an inter-block net); rshunt = 1e12 (kept: a 20-clock run that had stopped at 12.9 us ran through, but a
+  whole run still stopped at 102 us); KLU, gmin = 1e-10, itl4 = 100, maxord = 1 (no change); 200 fF on
+  each input pin (a 20-clock run passed, a whole run still stopped at 121 us: not kept). The cause inside
+  bootsw or the summer's input gates is not found yet, so mod_dc gives no figure (pending).
+- **The comparator sat at its metastable point (op = on = 0.58 V for 56 mV in), or a resolved latch
+  flipped a few ns after its decision, in mod_dc with looser tolerances.** Cause: a simulator effect, not
+  the circuit: with large implicit (Gear) steps across the decision the latch's unstable mode is
+  integrated as a decaying one, and the charge-based step control does not see fF nodes (chgtol 1e-13:
+  6 wrong decisions in 20 clocks; the default 1e-14 with relaxed abstol/vntol: a latch flipped 2.5 ns
+  after deciding). Tight settings that were right (chgtol 1e-15 to 3e-15) cost 390 to 500 time points a
+  clock, about 35 minutes a run. `.option newtrunc` changed nothing in ngspice 45. Fix: chgtol 1e-13 with
+  a bench-side breakpoint source that holds the step under 0.15 ns from 9.5 to 17 ns after each falling
+  clock edge (the decision window at every corner): 0 wrong decisions in 20 clocks at tt and ss_cold,
+  about 340 points a clock and half the time. A decision check runs in every mod_dc
+  (mod_dc.decision_errors).
+- **mod_dc is too slow for CI's mismatch run.** A whole run (8 clocks of ramp, 577 clocks) takes about
+  20 to 25 minutes of one core (about 290 PSP devices at about 2 ms an iteration); the locked rows need 3
+  corners and 30 mismatch samples, 33 runs, which 120 minutes on 8 cores cannot hold with the rest.
+  Open (pending): see signoff/pending.
