@@ -25,7 +25,21 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 ## Results
 
 <!-- results:begin -->
-No sign-off run yet.
+First cut, schematic netlists with estimated wire loads; nothing is drawn yet. Each figure is the worst
+of tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23),
+which `signoff run` repeats; the list of what is unmet or unbuilt is `signoff/pending`.
+
+| Row (specification) | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | none yet | tt | not measured: mod_dc stops with 'timestep too small' at vinp |
+| Ones density under mismatch, 30 samples | 0.74 to 0.76 | none yet | tt | not measured |
+| Power, clock generator included (mod_dc) | <= 0.4 mW | none yet | tt | not measured (block benches at tt: ota1 148.6, ota2 28.5, bias 18.1, clkgen 4.9 uA: 0.24 mW) |
+| First OTA DC gain (ota1_dc) | >= 62 dB | 80.1 dB | ss_cold | met on the schematic |
+| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.9 deg | ff_hot | met on the schematic |
+| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 225.1 ns | ss_cold | missed (tt 146.3, ff_hot 109.9) |
+| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.1 uVrms | ff_hot | met on the schematic |
+| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.98 mV | tt | reported (3 sigma 18.3 mV against the 20 mV budget) |
+| Model agreement, model SNDR, sinc3 rows | | | | not built yet |
 <!-- results:end -->
 
 ## Use
@@ -34,7 +48,9 @@ Set-up and the main job, on a fresh machine (the EDA tools and the kit come with
 the Debian packages the project adds):
 
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
-                        # ones density over 512 clocks, the input it decodes to, power
+                        # ones density over 512 clocks, the input it decodes to, power. Not working
+                        # yet: the run stops with 'timestep too small' at the input node and is cut at
+                        # 15 minutes (signoff/pending, docs/failures.md)
     make test           # the project's tests, the whole sign-off run, the pending list;
                         # ends with 'N passed, N failed'
     make bench B=ota1_loop C=ss_cold   # one bench at one corner, while designing

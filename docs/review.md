@@ -3,19 +3,21 @@
 Each finding of the design review of the plan (R1 to R10) and of the second review (S1, S2), the test
 or run that answers it, its result, and the run that made the figure. "signoff run" is
 `signoff run signoff/gridsense.toml` (make test); "signoff sim B C" is
-`signoff sim signoff/gridsense.toml B --corner C`. Figures below are filled from the runs named.
+`signoff sim signoff/gridsense.toml B --corner C`. The figures below are from `signoff sim` runs of
+each bench at tt, ss_cold and ff_hot on 2026-12-23 (first cut, schematic netlists), which the sign-off
+run repeats; the second review's cases S1 and S2 are the two cases of that review.
 
 | # | Finding | Test or run | Result | Run |
 |---|---|---|---|---|
-| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | RESULT_R1 | signoff run |
-| R2 | Summing-node switch cuts off in the jump | `sw_ron`: p2 top-plate transmission gate over 0 to 0.7 V (row sw_p2_top_plate, max 1.5 kOhm); `integ1_step` at ss_cold | RESULT_R2 | signoff run |
-| R3 | Phase margin only in p2 | `ota1_loop` runs p1 (hold) and p2 (transfer) with their loads, prints each margin; rows ota1_phase_margin (locked, the lower), ota1_pm_hold, ota1_pm_transfer | RESULT_R3 | signoff run |
-| R4 | No DC operating point in the loop bench | `ota1_loop`: bench-side 1 GOhm paths to vcmx and an ideal CM loop through 1 GOhm; prints out_cm_v and sum_cm_v; `integ1_step` starts from 0 V with a supply ramp and 32 clocks, prints out_cm_v and sum_cm_v before the step | RESULT_R4 | signoff run |
-| R5 | Bias spread | `bias_start` at every corner: ib1, ib2, start-up after 1 us and 1 ms ramps (rows bias_start_1us, bias_start_1ms, bias_current) | RESULT_R5 | signoff run |
-| R6 | Comparator latch polarity | `comp` is a StrongARM into inverters and a NAND latch (both inputs high hold); `comp_timing`: decision at 1 mV, v held through the reset, dout margin to clk's rise (rows comp_decision, comp_holds, comp_dout_margin) | RESULT_R6 | signoff run |
-| R7 | Summing nodes "reset in p1" | sc1 resets only the Cs top plates; `mod_dc` prints ota1's summing-node CM minus vcmx (row summing_node_cm) | RESULT_R7 | signoff run |
+| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | missed at ss_cold: settle_ns 225.1 (slew 38 V/us, 10 % band at 69.9 ns, linear part 155.2 ns); tt 146.3, ff_hot 109.9; fcl_mhz >= 15.1 at every corner (pending: integ1_settling) | signoff sim, every corner |
+| R2 | Summing-node switch cuts off in the jump | `sw_ron`: p2 top-plate transmission gate over 0 to 0.7 V (row sw_p2_top_plate, max 1.5 kOhm); `integ1_step` at ss_cold | met: 1097.5 ohm at ss_cold (max over 0 to 0.7 V; tt 266.6, ff_hot 195.2); integ1_step at ss_cold as R1 | signoff sim, every corner |
+| R3 | Phase margin only in p2 | `ota1_loop` runs p1 (hold) and p2 (transfer) with their loads, prints each margin; rows ota1_phase_margin (locked, the lower), ota1_pm_hold, ota1_pm_transfer | met: pm_p1_deg 70.9 to 76.2, pm_p2_deg 71.7 to 76.9 (lowest at ff_hot); booster loops 60.6 deg (ota1) and 72.2 deg (ota2) at ff_hot | signoff sim, every corner |
+| R4 | No DC operating point in the loop bench | `ota1_loop`: bench-side 1 GOhm paths to vcmx and an ideal CM loop through 1 GOhm; prints out_cm_v and sum_cm_v; `integ1_step` starts from 0 V with a supply ramp and 32 clocks, prints out_cm_v and sum_cm_v before the step | ota1_loop and integ1_step find an operating point at every corner; integ1_step before the step: out_cm_v 0.548 (ss_cold), 0.701 (ff_hot), sum_cm_v 0.264 and 0.350 | signoff sim, every corner |
+| R5 | Bias spread | `bias_start` at every corner: ib1, ib2, start-up after 1 us and 1 ms ramps (rows bias_start_1us, bias_start_1ms, bias_current) | met: ib1 4.83 / 2.89 / 8.17 uA (tt / ss_cold / ff_hot: 0.60x to 1.69x), start-up <= 0.114 us after the supply reaches 90 % (1 us and 1 ms ramps); a private run without the start-up device also started (the weak-inversion core has no stable zero state in these models), so the bench does not prove the start-up device | signoff sim, every corner |
+| R6 | Comparator latch polarity | `comp` is a StrongARM into inverters and a NAND latch (both inputs high hold); `comp_timing`: decision at 1 mV, v held through the reset, dout margin to clk's rise (rows comp_decision, comp_holds, comp_dout_margin) | met: decision 0.56 to 1.57 ns (ss_cold worst), v held 1, dout margin >= 228.3 ns, v valid 12.1 ns before the DAC phase | signoff sim, every corner |
+| R7 | Summing nodes "reset in p1" | sc1 resets only the Cs top plates; `mod_dc` prints ota1's summing-node CM minus vcmx (row summing_node_cm) | not measured: mod_dc gives no figure yet (pending); integ1_step shows the summing nodes 0.26 to 0.35 V before the step | signoff sim, every corner |
 | R8 | SNDR band counts the window's DC leakage | not built yet: scripts/sndr.tcl and its tests (pending: sndr_script) | open | - |
-| R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model's largest x1 and x2 for the sine and 0.9 FS are not built yet (pending: model) | RESULT_R9 | signoff run |
-| R10 | Missing complements and references | clkgen exports every complement (dacpb, dacnb among them), ota exports cmref, the summer shorts its bottom plates p to n in p2; `clkgen_timing` (rows clk_nonoverlap, clk_delay, clk_dac_break_before_make) | RESULT_R10 | signoff run |
-| S1 | No transistor-level check would notice a dead second integrator (second review, case 1) | `mod_dc` samples u, x1, x2, y and v every clock and checks them against the loop equations (rows loop_x1_equation, loop_x2_equation, loop_summer_equation); tests/test_mod_dc_post.tcl shows that a first-order loop (x2 dead) still gives 0.75 but an x2 error of 1.0 | RESULT_S1 | signoff run; make test |
-| S2 | OTA headroom never checked at 1.08 V and 125 C (second review, case 2) | rows ota1_swing_lowv_hot, ota2_swing_lowv_hot, bias_start_lowv_hot at ss and ff devices, 1.08 V, 125 C; mod_dc at that point is not run yet (pending) | RESULT_S2 | signoff run |
+| R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model's largest x1 and x2 for the sine and 0.9 FS are not built yet (pending: model) | ota2 gain at +-0.45 V 66.6 dB at ss_cold (met); x1/x2 peaks not measured (mod_dc, pending) | signoff sim, every corner |
+| R10 | Missing complements and references | clkgen exports every complement (dacpb, dacnb among them), ota exports cmref, the summer shorts its bottom plates p to n in p2; `clkgen_timing` (rows clk_nonoverlap, clk_delay, clk_dac_break_before_make) | missed at ss_cold: settle_ns 225.1 (slew 38 V/us, 10 % band at 69.9 ns, linear part 155.2 ns); tt 146.3, ff_hot 109.9; fcl_mhz >= 15.1 at every corner (pending: integ1_settling)0 | signoff sim, every corner |
+| S1 | No transistor-level check would notice a dead second integrator (second review, case 1) | `mod_dc` samples u, x1, x2, y and v every clock and checks them against the loop equations (rows loop_x1_equation, loop_x2_equation, loop_summer_equation); tests/test_mod_dc_post.tcl shows that a first-order loop (x2 dead) still gives 0.75 but an x2 error of 1.0 | held for the plan (a first-order loop gives exactly 0.75 at +0.5 FS: shown by tests/test_mod_dc_post.tcl, x2dead_half); the rows exist, mod_dc gives no figure yet (pending) | signoff run; make test |
+| S2 | OTA headroom never checked at 1.08 V and 125 C (second review, case 2) | rows ota1_swing_lowv_hot, ota2_swing_lowv_hot, bias_start_lowv_hot at ss and ff devices, 1.08 V, 125 C; mod_dc at that point is not run yet (pending) | held: ota1's gain at +-0.3 V falls to 57.0 dB with ff devices at 1.08 V, 125 C (63.7 with ss); ota2 48.9 dB (met); bias starts (met); mod_dc there not run (pending) | signoff sim, every corner |
