@@ -33,6 +33,13 @@ Xd2p  cd   cdi  vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u
 * weaker (0.5u) than Xbb so g falls after bt has come down (the top plate is already open then)
 Xgc   g    vdd  gm   vss  sg13_lv_nmos w=0.5u l=0.13u
 Xgo   gm   cd   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+* off, undelayed: a second cascoded pull-down on ctlb itself, so the gate is held low whenever ctl is
+* low, also while ctlb's delayed copy cd has not risen yet and during the supply ramp, when the clock
+* phases sit near 0 V. Without it the bootstrap loop (in -> Xbin -> bb -> Cb -> bt -> Xpg -> g) was left
+* floating behind the 5 kOhm source and mod_dc stopped with 'timestep too small' at vinp (docs/failures.md).
+* 0.5u like Xgc/Xgo: it only has to hold g, not to discharge it fast
+Xgc2  g    vdd  gm2  vss  sg13_lv_nmos w=0.5u l=0.13u
+Xgo2  gm2  ctlb vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 * on: bt to the gate (3u: charges the 60 fF gate in about 0.3 ns; wider dragged bb below vss);
 * its gate pg is pulled to bb (= the input) so its VGS is -VDD, never -2 VDD
 Xpg   g    pg   bt   bt   sg13_lv_pmos w=3u l=0.13u

@@ -80,14 +80,15 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   clamp fp to gp and a Miller cap gp to fp did not help. Open: a current-limited booster or folding sinks
   larger than the tail (pending).
 - **'Timestep too small' at the input node vinp, at a random clock (3.9 us to 226 us into mod_dc,
-  depending on the step options). Open.** What was seen: Newton fails at vinp while p1 switches (19.5 ns
-  after clk rises, or 5 to 10 ns after it falls), with the clock generator's delay nodes mid-swing; the
-  node has 5 kOhm to the source and almost no capacitance, and takes the charge of the bootstrapped
-  switches and the summer's input gates. Tried: 20 fF of wire on vinp/vinn (kept: architecture section 3,
-  an inter-block net); rshunt = 1e12 (kept: a 20-clock run that had stopped at 12.9 us ran through, but a
-  whole run still stopped at 102 us); KLU, gmin = 1e-10, itl4 = 100, maxord = 1 (no change); 200 fF on
-  each input pin (a 20-clock run passed, a whole run still stopped at 121 us: not kept). The cause inside
-  bootsw or the summer's input gates is not found yet, so mod_dc gives no figure (pending).
+  and at 0.46 us, during the supply ramp, at ss_cold).** Tried first, without effect on whole runs:
+  20 fF and 200 fF on vinp/vinn, rshunt = 1e12 (kept: it gives floating capacitor nodes a DC path), KLU,
+  gmin = 1e-10, itl4 = 100, maxord = 1. Cause, found on the ss_cold ramp (a 2-second reproduction): the
+  input bootsw. With the clock phases near 0 V (ramp), or while ctlb's delayed copy cd lags ctl, nothing
+  holds the switch's gate low, and the bootstrap loop (in -> Xbin -> bb -> Cb -> bt -> Xpg -> g) floats
+  behind the 5 kOhm source: driving the bootsw from an ideal source, or opening any one device of that
+  loop, removes the failure. Fix: a second cascoded pull-down of g gated by ctlb itself (Xgc2, Xgo2):
+  the ramp failure is gone (sw_ron still met at every corner), but a whole run at tt still stopped at
+  vinp at 79 us, so the cause in the running loop is still open (pending).
 - **The comparator sat at its metastable point (op = on = 0.58 V for 56 mV in), or a resolved latch
   flipped a few ns after its decision, in mod_dc with looser tolerances.** Cause: a simulator effect, not
   the circuit: with large implicit (Gear) steps across the decision the latch's unstable mode is
@@ -99,7 +100,8 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   clock edge (the decision window at every corner): 0 wrong decisions in 20 clocks at tt and ss_cold,
   about 340 points a clock and half the time. A decision check runs in every mod_dc
   (mod_dc.decision_errors).
-- **mod_dc is too slow for CI's mismatch run.** A whole run (8 clocks of ramp, 577 clocks) takes about
-  20 to 25 minutes of one core (about 290 PSP devices at about 2 ms an iteration); the locked rows need 3
+- **mod_dc is too slow for CI's mismatch run.** A whole run (8 clocks of ramp, 577 clocks) would take
+  about 20 to 25 minutes of one core, estimated from the stopped runs (102 us of 285 us in 8.4 minutes;
+  about 290 PSP devices at about 2 ms an iteration); the locked rows need 3
   corners and 30 mismatch samples, 33 runs, which 120 minutes on 8 cores cannot hold with the rest.
   Open (pending): see signoff/pending.
