@@ -60,7 +60,8 @@ close $fh
 puts $log
 set lines [split [string trim $log] \n]
 set verdict [string trim [lindex $lines end]]
-if {$verdict eq "SIGNOFF PASS" || $verdict eq "SIGNOFF OPEN"} {
+# the verdict line reads 'SIGNOFF PASS NAME ...' or 'SIGNOFF OPEN NAME (not signed off): ...'
+if {[regexp {^SIGNOFF (PASS|OPEN) } "$verdict "]} {
     incr passed
     puts "PASS signoff_run ($verdict)"
 } else {

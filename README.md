@@ -27,7 +27,10 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 <!-- results:begin -->
 First cut, schematic netlists with estimated wire loads; nothing is drawn yet. Each figure is the worst
 of tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23),
-which `signoff run` repeats; the list of what is unmet or unbuilt is `signoff/pending`.
+which `signoff run` repeats. The clean-clone CI run (`bash .ci/run`, commit e3e9f1b, 2026-12-23, 40
+minutes on 8 cores) gave the same figures: SIGNOFF OPEN, 38 of 54 specification items passed, every
+failure on `signoff/pending`. A bootsw gate pull-down came after that run; sw_ron was re-run at all three
+corners and still met its rows.
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
