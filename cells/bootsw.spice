@@ -9,7 +9,7 @@
 * PMOS bulks of Xch, Xpg sit on bt (one n-well), the highest node while on (Xpu and the delay
 * inverters on vdd); NMOS bulks on vss (p-substrate).
 * Gate load on the clock pins: ctl one NMOS (1u x 0.13u) and one PMOS (1u x 0.13u) gate; ctlb one
-* inverter (0.3u and 0.6u x 0.5u): under 5 fF each.
+* inverter (0.3u and 0.6u x 0.5u) and one NMOS (0.5u x 0.13u, Xgo2): under 5 fF each.
 .subckt bootsw in out ctl ctlb vdd vss
 * main switch: W/L = 12 at L = 0.5u (long L, lower Vt, more overdrive): Ron about 0.3 kOhm at ss_cold,
 * small beside the 5 kOhm source leg; gate cap about 45 fF sets Cb below
@@ -36,7 +36,8 @@ Xgo   gm   cd   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 * off, undelayed: a second cascoded pull-down on ctlb itself, so the gate is held low whenever ctl is
 * low, also while ctlb's delayed copy cd has not risen yet and during the supply ramp, when the clock
 * phases sit near 0 V. Without it the bootstrap loop (in -> Xbin -> bb -> Cb -> bt -> Xpg -> g) was left
-* floating behind the 5 kOhm source and mod_dc stopped with 'timestep too small' at vinp (docs/failures.md).
+* floating behind the 5 kOhm source and mod_dc stopped at vinp during the ss_cold supply ramp
+* (docs/failures.md; a stop at vinp in later clocks is still open).
 * 0.5u like Xgc/Xgo: it only has to hold g, not to discharge it fast
 Xgc2  g    vdd  gm2  vss  sg13_lv_nmos w=0.5u l=0.13u
 Xgo2  gm2  ctlb vss  vss  sg13_lv_nmos w=0.5u l=0.13u

@@ -97,7 +97,8 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   after deciding). Tight settings that were right (chgtol 1e-15 to 3e-15) cost 390 to 500 time points a
   clock, about 35 minutes a run. `.option newtrunc` changed nothing in ngspice 45. Fix: chgtol 1e-13 with
   a bench-side breakpoint source that holds the step under 0.15 ns from 9.5 to 17 ns after each falling
-  clock edge (the decision window at every corner): 0 wrong decisions in 20 clocks at tt and ss_cold,
+  clock edge (the decision window at every corner): 0 wrong decisions in 20 clocks at tt (and at ss_cold
+  with a 0.25 ns spacing from 7.5 to 20 ns, which at tt still gave 3 wrong decisions),
   about 340 points a clock and half the time. A decision check runs in every mod_dc
   (mod_dc.decision_errors).
 - **mod_dc is too slow for CI's mismatch run.** A whole run (8 clocks of ramp, 577 clocks) would take
