@@ -32,7 +32,7 @@ Vv v 0 PWL(0 0 1u {vdd} {tstepclk+tclk/4} {vdd} {tstepclk+tclk/4+0.2n} 0)
 
 xbias ib1 ib2 vcmx vcmo vdd vss bias
 xclk clk v p1 p1b p1d p1db p2 p2b p2d p2db cmp dacp dacpb dacn dacnb vdd vss clkgen
-xi1 vinp vinn vrefp vrefn vcmx vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+xi1 vinp vinn sp sn vrefp vrefn vcmx vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
 + x1p x1n vdd vss integ1
 * the second integrator's sampling load on x1 during p1 and 20 fF of wire on each clock net
 Cl2p x1p vss 0.45p

@@ -10,9 +10,10 @@ mod_dc: gridsense_mod at a DC input through 5 kOhm legs, supply ramp, 64 + 512 c
 * fs_in is the DC input as a fraction of full scale (+-0.5 V differential); the rows use +0.5.
 .param fs_in=0.5
 .param tclk=488.28125n
-* the clock starts after 8 periods of supply ramp and bias start-up; 64 + 512 clocks, +1 to read
+* the clock starts after 8 periods of supply ramp and bias start-up; 64 + 512 clocks, +1 to read (nclk)
 .param t0={8*tclk}
-.param tstop={t0+577*tclk}
+.param nclk=577
+.param tstop={t0+nclk*tclk}
 
 .include $ROOT/cells/integ1.spice
 .include $ROOT/cells/integ2.spice
@@ -22,8 +23,9 @@ mod_dc: gridsense_mod at a DC input through 5 kOhm legs, supply ramp, 64 + 512 c
 Vvdd vdd 0 PWL(0 0 1u {vdd})
 Vrp vrefp 0 PWL(0 0 1u {vrefp})
 Vrn vrefn 0 PWL(0 0 1u {vrefn})
-Vip sigp 0 PWL(0 0 1u {vcm+fs_in*0.125})
-Vin sign 0 PWL(0 0 1u {vcm-fs_in*0.125})
+* full scale is +-0.5 V differential: each leg moves fs_in x 0.25 V (+0.5 FS = +0.25 V, first-landing L1)
+Vip sigp 0 PWL(0 0 1u {vcm+fs_in*0.25})
+Vin sign 0 PWL(0 0 1u {vcm-fs_in*0.25})
 * the source impedance of a 10 kOhm bridge: 5 kOhm in each leg, no capacitor
 Rsp sigp vinp 5k
 Rsn sign vinn 5k
@@ -42,34 +44,56 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 * Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator"):
 * - the comparator's and the latches' nodes hold a few fF. Large implicit (Gear) steps across a
 *   decision settle the StrongARM into its metastable point or flip a resolved latch, and the
-*   charge-based step control does not see fF nodes. Vstep is a bench-side source that drives only a
-*   1 MOhm resistor: its corners, every 0.15 ns from 9.5 ns to 17 ns after each falling clock edge,
-*   are breakpoints: ngspice lands on each and restarts there with a step of a tenth of the gap
-*   (15 ps), so no step in that window exceeds 0.15 ns. That window holds the comparator's
-*   clock edge and decision at all three corners (cmp rises 10.0 ns after clk falls at ff_hot, 10.9 ns
-*   at tt and 13.7 ns at ss_cold; decided 0.2 to 1.0 ns later) and the next switch events.
-* - outside that window the charge tolerance is 1e-13 C: a 28-clock run took half the time that
+*   charge-based step control does not see fF nodes. A bench-side guard follows the circuit's own
+*   edges (XSPICE bridges read the nodes and load nothing): from 8 ns after clk's fall until p1
+*   starts to fall, a dac_bridge output toggles every 0.6 ns; from p1's fall (cmp rises on it)
+*   until 0.3 ns after the StrongARM has decided (op or on past 0.8 VDD), or 5 ns at most, another
+*   toggles every 0.15 ns. Each ramp corner is a breakpoint where ngspice restarts with a tenth of
+*   the gap, so no step in the decision exceeds about 0.06 ns, at every corner and sample, and the
+*   guard lasts only as long as that corner's decision (first-landing review L4: a fixed 7.5 ns
+*   window held 192 of 314 points a clock).
+* - outside the guard the charge tolerance is 1e-13 C: a 28-clock run took half the time that
 *   chgtol = 3e-15 everywhere took, with the same decisions.
 * - rshunt = 1e12 (1 TOhm from every node to ground, below any junction's leakage) gives the floating
-*   capacitor nodes a DC path.
-.option reltol=1e-3 chgtol=1e-13 rshunt=1e12
-Vstep tstep_guard 0 PWL(0 0 {tclk/2+9.50n} 1 {tclk/2+9.65n} 0 {tclk/2+9.80n} 1 {tclk/2+9.95n} 0 
-+ {tclk/2+10.10n} 1 {tclk/2+10.25n} 0 {tclk/2+10.40n} 1 {tclk/2+10.55n} 0 {tclk/2+10.70n} 1 
-+ {tclk/2+10.85n} 0 {tclk/2+11.00n} 1 {tclk/2+11.15n} 0 {tclk/2+11.30n} 1 {tclk/2+11.45n} 0 
-+ {tclk/2+11.60n} 1 {tclk/2+11.75n} 0 {tclk/2+11.90n} 1 {tclk/2+12.05n} 0 {tclk/2+12.20n} 1 
-+ {tclk/2+12.35n} 0 {tclk/2+12.50n} 1 {tclk/2+12.65n} 0 {tclk/2+12.80n} 1 {tclk/2+12.95n} 0 
-+ {tclk/2+13.10n} 1 {tclk/2+13.25n} 0 {tclk/2+13.40n} 1 {tclk/2+13.55n} 0 {tclk/2+13.70n} 1 
-+ {tclk/2+13.85n} 0 {tclk/2+14.00n} 1 {tclk/2+14.15n} 0 {tclk/2+14.30n} 1 {tclk/2+14.45n} 0 
-+ {tclk/2+14.60n} 1 {tclk/2+14.75n} 0 {tclk/2+14.90n} 1 {tclk/2+15.05n} 0 {tclk/2+15.20n} 1 
-+ {tclk/2+15.35n} 0 {tclk/2+15.50n} 1 {tclk/2+15.65n} 0 {tclk/2+15.80n} 1 {tclk/2+15.95n} 0 
-+ {tclk/2+16.10n} 1 {tclk/2+16.25n} 0 {tclk/2+16.40n} 1 {tclk/2+16.55n} 0 {tclk/2+16.70n} 1 
-+ {tclk/2+16.85n} 0 {tclk/2+17.00n} 1 {tclk} 0) td={t0} r=0
-Rstep tstep_guard 0 1meg
+*   capacitor nodes a DC path. xtrtol = 7 keeps ngspice's truncation tolerance, which XSPICE
+*   devices would otherwise cut to 1.
+.option reltol=1e-3 chgtol=1e-13 rshunt=1e12 xtrtol=7
+Agad [clk xdut.p1 xdut.xcmp.op xdut.xcmp.on] [gck gp1 gop gon] gadc
+.model gadc adc_bridge(in_low={0.8*vdd} in_high={0.95*vdd} rise_delay=10e-12 fall_delay=10e-12)
+* coarse: 8 ns after clk falls (gc8 low) until p1 falls (gp1 low)
+Agc8 gck gc8 gdl8
+.model gdl8 d_buffer(rise_delay=1e-12 fall_delay=8e-9)
+Agcw [~gc8 gp1] gcwin gand
+.model gand d_and(rise_delay=10e-12 fall_delay=10e-12)
+Agco [gcwin gcos] gcosn gnandc
+.model gnandc d_nand(rise_delay=0.6e-9 fall_delay=0.6e-9)
+Agcb gcosn gcos gbuf
+.model gbuf d_buffer(rise_delay=10e-12 fall_delay=10e-12)
+* fine: p1 low, not yet decided (plus 0.3 ns), and at most 5 ns after p1's fall
+Agdc [gop gon] gdec gor3
+.model gor3 d_or(rise_delay=0.3e-9 fall_delay=1e-12)
+Agmx gp1 gmax gdl5
+.model gdl5 d_buffer(rise_delay=1e-12 fall_delay=5e-9)
+Agwn [~gp1 ~gdec gmax] gwin gand
+Agos [gwin gosc] goscn gnandf
+.model gnandf d_nand(rise_delay=0.15e-9 fall_delay=0.15e-9)
+Agob goscn gosc gbuf
+Agda [gosc gcos] [gfine gcoarse] gdac
+.model gdac dac_bridge(out_low=0 out_high=1 t_rise=50e-12 t_fall=50e-12)
+Rgfine gfine 0 1meg
+Rgcoarse gcoarse 0 1meg
 .tran 30.517578125n {tstop}
 
 .control
 set num_threads=1
 run
+* CPU seconds, points and iterations for the post script (first-landing review L4)
+rusage all
+* where the transient ended: a run that stopped early must not pass (linearize would hold its
+* last values to tstop); the post script compares it with the window's end
+let tlast = time[length(time)-1]
+let tran_end_us = tlast*1e6
+echo "tran_end_us = $&tran_end_us"
 let vddv = v(pv)[0]
 let t0v = v(pt)[0]
 let tper = 488.28125e-9
@@ -82,6 +106,11 @@ let tc0 = tw1 - 10*tper
 meas tran sumcm avg v(xdut.xi1.sump) from=$&tc0 to=$&tw1
 meas tran sumcn avg v(xdut.xi1.sumn) from=$&tc0 to=$&tw1
 meas tran vcmxavg avg v(xdut.vcmx) from=$&tc0 to=$&tw1
+* the summer's top-plate CM late in the last clock's p1, where the comparator takes it (L2)
+let tdec = tw1 - tper + 7*tper/16
+meas tran yspdec find v(xdut.ysp) at=$&tdec
+meas tran ysndec find v(xdut.ysn) at=$&tdec
+let y_cm_v = (yspdec+ysndec)/2
 let power_mw = -iddavg*vddv*1e3
 let idd_ua = -iddavg*1e6
 let iref_ua = (abs(irpavg)+abs(irnavg))*1e6
@@ -92,6 +121,7 @@ echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
 echo "sum_cm_v = $&sum_cm_v"
 echo "sum_cm_err_mv = $&sum_cm_err_mv"
+echo "y_cm_v = $&y_cm_v"
 let fsv = v(pf)[0]
 echo "fs_in = $&fsv"
 echo "vdd_v = $&vddv"

@@ -2,10 +2,14 @@
 # deck's log (run.log) in $SIGNOFF_DIR, and prints the modulator's figures:
 #   ones_density     ones over the 512 decisions that follow the first 64 clocks
 #   decoded_input_v  (2 p - 1) x 0.5 V, the DC input that density decodes to
+#   input_v          the input as applied at the modulator's pins, vinp - vinn averaged over the
+#                    window's grid points (first-landing review L1: printed beside the decoded one)
 #   x1_eq_error      rms of (x1[n+1] - x1[n] - k1 (u[n] - 0.5 V (2 v[n] - 1))) / rms of the predicted step
 #   x2_eq_error      rms of (x2[n+1] - x2[n] - k2 x1[n]) / rms of k2 x1[n]
 #   y_eq_error       rms of (y[n] - (60 u + 480 x1 + 600 x2) / 1140) / rms of the prediction
 #   x1_peak_v, x2_peak_v  the largest |x1| and |x2| in the window (differential)
+#   cpu_s, points_per_clock, iters_per_point, iters_per_clock  the run's cost from ngspice's rusage in run.log
+#                    (first-landing review L4: a whole run within 5 minutes of one thread)
 #   decision_errors  clocks where v disagrees with the sign of the summer output while that output
 #                    is beyond +-30 mV (about 5 sigma of the comparator's offset): a comparator that
 #                    decides wrong, or a latch that loses its decision
@@ -35,11 +39,28 @@ if {[llength $argv] > 0} { set dir [lindex $argv 0] }
 # the supply of the run, for the logic threshold of dout
 if {[catch {open [file join $dir run.log]} fh]} { fail "no run.log in $dir" }
 set vdd ""
+array set use {}
 while {[gets $fh line] >= 0} {
     if {[regexp {^vdd_v = ([-+0-9.eE]+)\s*$} $line -> value]} { set vdd $value }
+    if {[regexp {^tran_end_us = ([-+0-9.eE]+)\s*$} $line -> value]} { set tend $value }
+    foreach {key pattern} {
+        cpu {^Total analysis time \(seconds\) = ([-+0-9.eE]+)}
+        points {^Accepted timepoints = ([0-9]+)}
+        tpoints {^Transient timepoints = ([0-9]+)}
+        iters {^Transient iterations = ([0-9]+)}
+    } {
+        if {[regexp $pattern $line -> value]} { set use($key) $value }
+    }
 }
 close $fh
 if {$vdd eq ""} { fail "run.log has no line vdd_v" }
+# the transient must have reached the window's end (8 ramp periods, 64 + 512 + 1 clocks)
+set tneed [expr {(8 + $first + $count + 1) * 488.28125e-3}]
+if {![info exists tend]} { fail "run.log has no line tran_end_us" }
+if {$tend < $tneed - 1e-3} { fail "the transient stopped at $tend us, before the window's end at $tneed us" }
+foreach key {cpu points tpoints iters} {
+    if {![info exists use($key)]} { fail "run.log has no rusage line for $key" }
+}
 
 if {[catch {open [file join $dir mod_dc.dat]} fh]} { fail "no mod_dc.dat in $dir" }
 gets $fh header
@@ -66,6 +87,7 @@ proc sample {n phase col} {
 set ones 0
 set s1 0.0; set p1 0.0; set s2 0.0; set p2 0.0; set sy 0.0; set py 0.0
 set x1peak 0.0; set x2peak 0.0
+set usum 0.0; set ucount 0
 set wrong 0
 for {set n $first} {$n < $first + $count} {incr n} {
     set v [expr {[sample $n 15 1] > $vdd / 2.0 ? 1 : 0}]
@@ -86,6 +108,10 @@ for {set n $first} {$n < $first + $count} {incr n} {
     set sy [expr {$sy + pow($y - $yp, 2)}]
     set py [expr {$py + $yp * $yp}]
     if {abs($y) > 0.030 && ($y > 0) != $v} { incr wrong }
+    for {set ph 0} {$ph < $steps} {incr ph} {
+        set usum [expr {$usum + [sample $n $ph 2]}]
+        incr ucount
+    }
     set x1peak [expr {max($x1peak, abs($x1))}]
     set x2peak [expr {max($x2peak, abs($x2))}]
 }
@@ -95,9 +121,16 @@ foreach {name num den} [list x1 $s1 $p1 x2 $s2 $p2 y $sy $py] {
 set density [expr {double($ones) / $count}]
 puts [format "ones_density = %.6f" $density]
 puts [format "decoded_input_v = %.6f" [expr {(2.0 * $density - 1.0) * $vref_d}]]
+puts [format "input_v = %.6f" [expr {$usum / $ucount}]]
 puts [format "x1_eq_error = %.4f" [expr {sqrt($s1 / $p1)}]]
 puts [format "x2_eq_error = %.4f" [expr {sqrt($s2 / $p2)}]]
 puts [format "y_eq_error = %.4f" [expr {sqrt($sy / $py)}]]
 puts [format "x1_peak_v = %.4f" $x1peak]
 puts [format "x2_peak_v = %.4f" $x2peak]
 puts "decision_errors = $wrong"
+# the clock count of the run: 8 ramp periods, then the rows' 577 clocks
+set clocks [expr {8 + $first + $count + 1}]
+puts [format "cpu_s = %.1f" $use(cpu)]
+puts [format "points_per_clock = %.1f" [expr {double($use(points)) / $clocks}]]
+puts [format "iters_per_point = %.2f" [expr {double($use(iters)) / max(1, $use(tpoints))}]]
+puts [format "iters_per_clock = %.1f" [expr {double($use(iters)) / $clocks}]]

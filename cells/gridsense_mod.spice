@@ -2,20 +2,25 @@
 * Ports: vdd vss clk vinp vinn vrefp vrefn dout. vinp/vinn are the input legs (after the source
 * impedance), vrefp/vrefn the 0.5 V differential reference, clk 2.048 MHz 0/VDD, dout = v.
 * Loop (architecture section 1): x1 += k1 (u - v), x2 += k2 x1, y = u + 8 x1 + 10 x2, v = sign(y).
+* The summer takes u from Cs1's bottom plates (usp/usn), which follow the input through the
+* bootstrapped switches until p1d falls, after the decision; the 5 kOhm input node carries no summer
+* switch (a 'timestep too small' at vinp: docs/failures.md).
 * Wire loads are estimates until drawn: 20 fF on each inter-block net (below); the integrators
 * carry their own bottom-plate loads and the 20 fF on x1 and x2. Decks .include integ1.spice and
 * integ2.spice before this file.
 .subckt gridsense_mod vdd vss clk vinp vinn vrefp vrefn dout
 xbias ib1 ib2 vcmx vcmo vdd vss bias
 xclk clk dout p1 p1b p1d p1db p2 p2b p2d p2db cmp dacp dacpb dacn dacnb vdd vss clkgen
-xi1 vinp vinn vrefp vrefn vcmx vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+xi1 vinp vinn usp usn vrefp vrefn vcmx vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
 + x1p x1n vdd vss integ1
 xi2 x1p x1n vcmx vcmo ib2 p1 p1b p1d p1db p2 p2b p2d p2db x2p x2n vdd vss integ2
-xsum vinp vinn x1p x1n x2p x2n p1 p2 vcmx ysp ysn vdd vss summer
+xsum usp usn x1p x1n x2p x2n p2 p2d p2db vcmx vcmo ysp ysn vdd vss summer
 xcmp ysp ysn cmp dout vb vdd vss comp
 * 20 fF estimated wiring on each inter-block net
 cw1 vinp vss 20f
 cw2 vinn vss 20f
+cw3 usp vss 20f
+cw4 usn vss 20f
 cw5 ysp vss 20f
 cw6 ysn vss 20f
 cw7 dout vss 20f

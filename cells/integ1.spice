@@ -1,9 +1,10 @@
 * integ1: the first integrator (parent) = ota1 + sc1 + two bootstrapped input switches.
-* Ports: vinp vinn = the input legs after the bench's 5 kOhm source resistors; outp outn = x1.
+* Ports: vinp vinn = the input legs after the bench's 5 kOhm source resistors; sp sn = the sampled
+* input, the bottom plates of Cs1 (the summer takes u there); outp outn = x1.
 * Wire loads are estimates until the block is drawn (architecture section 3): 20 fF on each
 * inter-block net and 2 % of each MIM to substrate on its bottom plate (Cs1 2 pF on sp/sn: 40 fF;
 * Ci1 8 pF on the outputs: 160 fF; CMFB sense caps 0.2 pF on the outputs: 4 fF).
-.subckt integ1 vinp vinn vrefp vrefn vcmx vcmo ib p1 p1b p1d p1db p2 p2b p2d p2db
+.subckt integ1 vinp vinn sp sn vrefp vrefn vcmx vcmo ib p1 p1b p1d p1db p2 p2b p2d p2db
 + dacp dacpb dacn dacnb outp outn vdd vss
 * input sampling: bottom plates of Cs1 follow the input in p1d (bottom-plate sampling)
 xbsp vinp sp p1d p1db vdd vss bootsw

@@ -5,9 +5,10 @@
 * output CM); cmref is a diode-connected replica of those sinks at the nominal sink current density.
 * ib: the bias cell sinks 2.5 uA out of this pin into a diode-connected PMOS (unit: 2.5 uA at 10u/0.5u).
 * Currents at tt: tail 10, top sources 2 x 5, boosters 2 x 1, replicas 2 x 1.25, ib 2.5: about 27 uA.
-* Load in p2: Ci2 1 pF with Cs2 0.4 pF, summer 0.6 pF, CMFB 0.25 pF: gm of the pair (about 0.15 mS at tt)
-* gives a closed-loop bandwidth near 14 MHz at tt and 8 MHz at ss_cold by hand (tau 19 ns, 0.1 % in about
-* 140 ns); an estimate, not simulated by a bench of this cell.
+* Load in p2: Ci2 1 pF with Cs2 0.4 pF and CMFB 0.25 pF (the summer is off x2 in p2). ota2_loop gives a p2
+* closed-loop bandwidth of 18.7 MHz at tt, 15.1 at ss_cold and 24.5 at ff_hot (tau under 11 ns, 0.1 % in
+* well under 100 ns), phase margin >= 74.9 deg in both phases (before the bias cell's cascodes; 74.8 deg
+* and 22.9 MHz at ff_hot after them).
 .subckt ota2 inp inn outp outn cmfb cmref ib vdd vss
 * ---- PMOS current references (unit density 2.5 uA per 10u/0.5u) ----
 XMb   ib   ib   vdd vdd sg13_lv_pmos w=10u l=0.5u         ; diode of the ib input, 1 unit (2.5 uA)

@@ -50,6 +50,15 @@ proc write_record {dir loop fs_in} {
     close $fh
     set fh [open [file join $dir run.log] w]
     puts $fh "vdd_v = $vdd"
+    # where the transient ended (the deck prints it): a stopped run ends early
+    puts $fh [expr {$loop eq "stopped" ? "tran_end_us = 120.5" : "tran_end_us = 285.64453125"}]
+    # ngspice's rusage lines as the deck's 'rusage all' prints them (made-up counts)
+    if {$loop ne "norusage"} {
+        puts $fh "Transient iterations = 2340000"
+        puts $fh "Transient timepoints = 117000"
+        puts $fh "Accepted timepoints = 105300"
+        puts $fh "Total analysis time (seconds) = 612.5"
+    }
     close $fh
 }
 

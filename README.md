@@ -9,11 +9,11 @@ in SystemVerilog, the real-number SystemVerilog model that predicts SNDR, and th
 first integrator (all on `signoff/pending`).
 
 ```
- vinp/vinn --5k--+--> [bootsw x2] --> [sc1: Cs1 2p, Ci1 8p, DAC, SC-CMFB] <==> [ota1] --x1--+
-                 |                                                                          |
-                 |                  [bootsw x2] --> [sc2: Cs2 0.4p, Ci2 1p, SC-CMFB] <==> [ota2] --x2--+
-                 |                                                                                     |
-                 +------- u -------> [summer: 1 u + 8 x1 + 10 x2, passive] <----------------------------+
+ vinp/vinn --5k--> [bootsw x2] --sp/sn--+--> [sc1: Cs1 2p, Ci1 8p, DAC, SC-CMFB] <==> [ota1] --x1--+
+                                        |                                                            |
+                     x1 --> [TG x2] ----|---> [sc2: Cs2 0.4p, Ci2 1p, SC-CMFB] <==> [ota2] --x2--+   |
+                                        |                                                        |   |
+                                        +-- u --> [summer: 1 u + 8 x1 + 10 x2, passive] <--------+---+
                                                 | ysp/ysn
  clk --> [clkgen: p1 p1d p2 p2d, cmp, dacp/dacn] <-- v -- [comp: StrongARM + NAND SR latch] --> dout
  [bias: constant-gm on rppd, start-up; ib1 ib2 vcmx = VDD/4, vcmo = VDD/2]
@@ -25,24 +25,26 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 ## Results
 
 <!-- results:begin -->
-First cut, schematic netlists with estimated wire loads; nothing is drawn yet. Each figure is the worst
-of tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23),
-which `signoff run` repeats. The clean-clone CI run (`bash .ci/run`, commit e3e9f1b, 2026-12-23, 40
-minutes on 8 cores) gave the same figures: SIGNOFF OPEN, 38 of 54 specification items passed, every
-failure on `signoff/pending`. A bootsw gate pull-down came after that run; sw_ron was re-run at all three
-corners and still met its rows.
+Schematic netlists with estimated wire loads; nothing is drawn yet. The block figures are the worst of
+tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23; the bias
+and ota2_loop figures from this landing's runs, the others from the first landing's, whose cells are
+unchanged but for the bias cell's cascodes), and `signoff run` repeats them all in CI. The whole
+modulator (mod_dc) still gives no figure: every whole run stops with 'timestep too small' before its
+512-clock window ends (signoff/pending, docs/failures.md).
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | none yet | tt | not measured: mod_dc stops with 'timestep too small' at vinp |
-| Ones density under mismatch, 30 samples | 0.74 to 0.76 | none yet | tt | not measured |
-| Power, clock generator included (mod_dc) | <= 0.4 mW | none yet | tt | not measured (block benches at tt: ota1 148.6, ota2 28.5, bias 18.1, clkgen 4.9 uA: 0.24 mW) |
-| First OTA DC gain (ota1_dc) | >= 62 dB | 80.1 dB | ss_cold | met on the schematic |
-| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.9 deg | ff_hot | met on the schematic |
-| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 225.1 ns | ss_cold | missed (tt 146.3, ff_hot 109.9) |
-| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.1 uVrms | ff_hot | met on the schematic |
-| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.98 mV | tt | reported (3 sigma 18.3 mV against the 20 mV budget) |
-| Model agreement, model SNDR, sinc3 rows | | | | not built yet |
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | none yet | tt | not measured: the whole run stops ('timestep too small') |
+| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | none yet | all | not measured, as above |
+| Power, clock generator included (mod_dc) | <= 0.4 mW | none yet | tt | not measured (block benches at tt: ota1 138.9, bias 21.3, clkgen 4.9 uA) |
+| First OTA DC gain (ota1_dc) | >= 62 dB | 80.1 dB | ss_cold | met on the schematic (first landing) |
+| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.7 deg | ff_hot | met on the schematic |
+| Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 74.8 deg | ff_hot | met on the schematic |
+| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 216.5 ns | ss_cold | missed (a private run of signoff's deck with the new bias) |
+| Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.31 / 0 us | ss_cold | met |
+| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.1 uVrms | ff_hot | met on the schematic (first landing) |
+| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.98 mV | tt | reported (first landing) |
+| Model, SNDR, sinc3 and its flow | | | | not built yet (pending) |
 <!-- results:end -->
 
 ## Use
@@ -51,9 +53,10 @@ Set-up and the main job, on a fresh machine (the EDA tools and the kit come with
 the Debian packages the project adds):
 
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
-                        # ones density over 512 clocks, the input it decodes to, power. Not working
-                        # yet: the run stops with 'timestep too small' at the input node and is cut at
-                        # 15 minutes (signoff/pending, docs/failures.md)
+                        # ones density over 512 clocks, the input it decodes to beside the one
+                        # measured at the pins, power. Not working yet: the run stops with
+                        # 'timestep too small' before its window ends (signoff/pending,
+                        # docs/failures.md)
     make test           # the project's tests, the whole sign-off run, the pending list;
                         # ends with 'N passed, N failed'
     make bench B=ota1_loop C=ss_cold   # one bench at one corner, while designing

@@ -106,3 +106,57 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   about 290 PSP devices at about 2 ms an iteration); the locked rows need 3
   corners and 30 mismatch samples, 33 runs, which 120 minutes on 8 cores cannot hold with the rest.
   Open (pending): see signoff/pending.
+
+## Second landing: the whole circuit in CI (first-landing review L1 to L4, L7)
+- **mod_dc applied half the input (L1).** Cause: each leg moved fs_in x 0.125 V, so +0.5 FS was 0.125 V
+  differential. Fix: fs_in x 0.25 V a leg; the post script prints the input measured at the pins
+  (input_v, row mod_dc_input within 1 % of 0.25 V); tests/test_mod_dc_deck.tcl reads the deck's
+  sources and rejects a copy patched back to the old factor.
+- **The summer's island (L2).** Cause: both plates of the summer floated in the gap after p2, and the
+  p-to-n shorts and weak CM holds loaded x1 and x2 (L6). Fix: every bottom plate to vcmo on p2d and
+  every top plate to vcmx on p2; the inputs join the bottoms while p2d is low, so they open at p2d's rise,
+  long after the decision (L3), and the bottoms never float on their own. Result: not enough alone, as
+  the review foresaw: whole runs still stop (below).
+- **'Timestep too small' at vinp, still open.** Runs of the new circuit (each `ngspice -b` on a
+  private copy of mod_dc with signoff's corner header, 2026-12-23) stopped at vinp at random clocks:
+  ss_cold clock 11 (no guard), 38 (the first landing's fixed guard), tt clock 176 (fixed guard); most
+  stops fall 20 to 27 ns after clk's rise, in the gap before p1 and p1d rise. Attempts, each at ss_cold:
+  1. the summer's u branch taken from Cs1's bottom plates (sp, sn) instead of the 5 kOhm input node
+     (kept: the input node then carries only the bootstrapped switch): 60 clocks with the fixed
+     guard and 30 with none passed where the old wiring stopped at 38 and 11, but a whole run still
+     stopped at clock 61 (fixed guard) and 41 (adaptive guard);
+  2. the input bootsw replaced by a plain transmission gate (a private trial, not kept): still stopped
+     at vinp at clock 13, so the bootstrap loop is not the cause;
+  3. reltol 1e-4 or chgtol 1e-14 with the adaptive guard: 30 clocks passed, at 1850 to 2160 Newton
+     iterations a clock (a whole run would take 25 to 30 minutes); chgtol 1e-14 stopped at clock 16
+     in a whole run.
+  In the one stop recorded node by node (ss_cold, clock 38), a 1.4 ns step over p2d's fall moved both
+  summer tops down by 0.22 V and vinp by 30 mV at once, far more than the switches' channel charge can
+  explain: big steps over the clock generator's edges leave the solution off, and the next point then
+  cannot converge. Open (pending).
+- **mod_dc's cost (L4).** The fixed 7.5 ns guard held 234 of 346 points a clock at tt. Attempts:
+  1. fewer devices (summer 36 to 26 transistors, the second integrator's bootstrapped switches to
+     transmission gates, 32 to 4): the cost a Newton iteration stayed at 1.36 ms (the load is PSP
+     evaluation: 107 of 120 s);
+  2. bench-side sensing, B and E sources copying the StrongARM's nodes onto 1 nF so the step control
+     sees the decision: 155 to 220 points a clock, but 7 iterations a point and wrong decisions
+     (a +65 mV summer output decided 0): rejected;
+  3. an adaptive guard of XSPICE bridges that reads clk, p1 and the StrongARM's outputs: 0.6 ns
+     breakpoints from 8 ns after clk's fall until p1 falls, then 0.15 ns until 0.3 ns after the
+     decision (a first version that waited for p1's fall saw the fall only after a 2 ns step had
+     crossed the whole decision). Same decisions as the fixed guard over 20 clocks at tt with 21 %
+     fewer iterations (867 a clock), 8 % fewer at ss_cold (932 a clock). XSPICE devices cut ngspice's
+     truncation tolerance to 1 unless xtrtol is set; 1 ps bridge edges gave a 'cause unrecorded'
+     stop, 50 ps edges are used.
+  Relaxed abstol and vntol moved the loop's trajectory (the summer output at clock 0 read 18 mV
+  against 7 mV) and were not used. Best: about 870 to 930 iterations a clock against the 395 of
+  the 5-minute budget (row mod_dc_iterations, pending).
+- **bias_start never ran its 1 ms ramp (L7).** Cause: `alter` expanded the whole vector pv ('alter:
+  too many args.'), so the second transient repeated the 1 us ramp and start_1ms_us read 0. Fix: two
+  bias copies on parameter-written supplies, no alter; the supply is printed at 500 us and at the end,
+  and the bench prints 1e6 if either is off.
+- **The bias failed the slow-ramp start-up row (20 to 53 us) once the ramp ran.** Cause: supply
+  sensitivity, not start-up: the kit's NMOS at L = 2u gains about 3.6 % a 0.1 V of VDS in weak
+  inversion, and the drains of the 8x device and the output sinks followed VDD (ib1 +7 to +12 % from
+  0.9 VDD to VDD). Fix: cascodes over the 8x device and the sinks from one gate (vc), R1 64 um:
+  0.7 to 1.3 %, and every bias row met.
