@@ -52,12 +52,13 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 *   the gap, so no step in the decision exceeds about 0.06 ns, at every corner and sample, and the
 *   guard lasts only as long as that corner's decision (first-landing review L4: a fixed 7.5 ns
 *   window held 192 of 314 points a clock).
-* - outside the guard the charge tolerance is 1e-13 C: a 28-clock run took half the time that
-*   chgtol = 3e-15 everywhere took, with the same decisions.
-* - rshunt = 1e12 (1 TOhm from every node to ground, below any junction's leakage) gives the floating
-*   capacitor nodes a DC path. xtrtol = 7 keeps ngspice's truncation tolerance, which XSPICE
-*   devices would otherwise cut to 1.
-.option reltol=1e-3 chgtol=1e-13 rshunt=1e12 xtrtol=7
+* - reltol 1e-4 (the project's setting for every other bench) and no rshunt: a whole tt run at
+*   reltol 1e-3 reached its end with 11 decisions against the summer's sign (1 at 1e-4) and x2 at
+*   0.84 V; rshunt = 1e12 did not cure the 'timestep too small' stops (docs/failures.md). A whole run
+*   at these settings takes about 27 minutes of one thread. Outside the guard the charge tolerance
+*   is 1e-13 C.
+* - xtrtol = 7 keeps ngspice's truncation tolerance, which XSPICE devices would otherwise cut to 1.
+.option reltol=1e-4 chgtol=1e-13 xtrtol=7
 Agad [clk xdut.p1 xdut.xcmp.op xdut.xcmp.on] [gck gp1 gop gon] gadc
 .model gadc adc_bridge(in_low={0.8*vdd} in_high={0.95*vdd} rise_delay=10e-12 fall_delay=10e-12)
 * coarse: 8 ns after clk falls (gc8 low) until p1 falls (gp1 low)

@@ -2,17 +2,22 @@
 * Four parts, at the corner of the run (the row matters at ss_cold):
 *  1. sc1's p2 top-plate switch (tpp/tpn to sump/sumn) over 0..0.7 V: AC at 1 MHz through Cs1 with
 *     p2 held on: Ron = Re(v(tp) / i(sum source)), the summing node an AC ground at each DC level.
-*  2. summer's p1 input switches: the same way through their caps (ysp/ysn driven with AC),
+*  2. summer's input switches (closed while p2d is low): the same way through their caps (ysp/ysn driven with AC),
 *     u over vrefn..vrefp (vcm +- 0.25 V), x1 and x2 over 0.2..0.8 V (vcmo +- 0.3 V).
 *  3. bootsw Ron: ctl held high, input ramped slowly over vrefn..vrefp, out 10 mV below in:
 *     Ron = 10 mV / i; flatness = (max - min) / mean * 100 / 2 (a +- percentage).
 *  4. bootsw settling: vrefp through 5 kOhm onto 2.1 pF held at vrefn before ctl rises;
 *     boot_settle_ns = last time |v(out) - final| > 0.01 % of the step, from ctl's 50 % rise.
 *     boot_vgs_max_v = largest |VGS| or |VGD| of the main switch over parts 3 and 4 (both edges).
-*  5. summer in operation (ideal non-overlapping p1/p2, 4 ns gaps), u = +0.25 V through the 5 kOhm
-*     legs, x1 = 0.2 V, x2 = 0.3 V differential around 0.5 V; in the 4th p1: summer_settle_ns = last
-*     time |y - final| > 1 % of final, from p1's rise; summer_gain_err_pct = y against the ideal
-*     (60 u + 480 x1 + 600 x2) / 1140 fF; summer_ycm_v = the top plates' CM at the end of p1 (R10).
+*  5. summer in operation (ideal p2, and p2d 2.5 ns behind it), u = +0.25 V through the 5 kOhm
+*     legs, x1 = 0.2 V, x2 = 0.3 V differential around vcm (= vcmo); in the 4th clock: summer_settle_ns =
+*     last time |y - final| > 1 % of final, from p2d's fall (the inputs join the bottom plates);
+*     summer_gain_err_pct = y against the ideal (60 u + 480 x1 + 600 x2) / 1140 fF; summer_ycm_v =
+*     the top plates' CM late in p1 (L2: the tops are reset to vcmx, the bottoms to vcmo).
+*  6. the second integrator's x1 sampling gate (integ2: a transmission gate on p1d/p1db): the Cs2
+*     bottom plate, 0.4 pF + 28 fF, left at vcm by an ideal bench switch, then sampled from an ideal
+*     x1 leg at vcm + 0.15 V (the largest leg of x1): tg_x1_settle_ns = last time |v - final| >
+*     0.01 % of the step, from p1d's rise (architecture section 3: shown to settle at ss_cold).
 
 Vdd vdd 0 {vdd}
 Vpv pv 0 {vdd}
@@ -39,9 +44,10 @@ Vsump sump 0 DC 0
 Vsumn sumn 0 DC 0
 
 * ---------------- 2. summer input switches ----------------
-* p1 on, p2 off; top plates driven with AC, inputs are AC grounds at each DC level
-Xsu up un x1p x1n x2p x2n hi lo vcmx2 ysp ysn vdd 0 summer
+* inputs on (p2, p2d low, p2db high); top plates driven with AC, inputs are AC grounds at each DC level
+Xsu up un x1p x1n x2p x2n lo lo hi vcmx2 vcmo2 ysp ysn vdd 0 summer
 Vcx2 vcmx2 0 0.3
+Vco2 vcmo2 0 {vcm}
 Vysp ysp 0 DC 0.3 AC 1
 Vysn ysn 0 DC 0.3 AC 1
 Vup up 0 DC 0.6
@@ -74,18 +80,34 @@ Spre out2 nr pre 0 swpre
 .model swpre sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * ---------------- 5. summer in operation ----------------
-* p2 high from t = 0 (tops at vcmx, bottoms held: a defined operating point), p1 from 244 ns
-Xsu2 su2p su2n s1p s1n s2p s2n ck1 ck2 vcmx2 ys2p ys2n vdd 0 summer
+* p2 and p2d high from t = 0 (tops at vcmx, bottoms at vcmo: a defined operating point); p2 falls at
+* 240 ns, p2d 2.5 ns later (each clock of 488.28 ns)
+Xsu2 su2p su2n s1p s1n s2p s2n ck2 ck2d ck2db vcmx2 vcmo2 ys2p ys2n vdd 0 summer
 Vck2 ck2 0 PULSE({vdd} 0 240n 0.2n 0.2n 248.28n 488.28n)
-Vck1 ck1 0 PULSE(0 {vdd} 244n 0.2n 0.2n 240n 488.28n)
+Vck2d ck2d 0 PULSE({vdd} 0 242.5n 0.2n 0.2n 248.28n 488.28n)
+Vck2db ck2db 0 PULSE(0 {vdd} 242.5n 0.2n 0.2n 248.28n 488.28n)
 Vsu2p sv2p 0 {vcm+0.125}
 Vsu2n sv2n 0 {vcm-0.125}
 Rsu2p sv2p su2p 5k
 Rsu2n sv2n su2n 5k
-Vs1p s1p 0 0.6
-Vs1n s1n 0 0.4
-Vs2p s2p 0 0.65
-Vs2n s2n 0 0.35
+* x1 and x2 at the OTAs' output CM, vcmo = VDD/2 (= vcm), as in the modulator
+Vs1p s1p 0 {vcm+0.1}
+Vs1n s1n 0 {vcm-0.1}
+Vs2p s2p 0 {vcm+0.15}
+Vs2n s2n 0 {vcm-0.15}
+
+* ---------------- 6. integ2's x1 sampling gate ----------------
+* the same devices as integ2's Xtsnp/Xtspp; p1d high from 300 ns; the bottom plate held at vcm by
+* an ideal bench switch that opens 1 ns before p1d rises
+Xtgn tgo tgc  tgi 0   sg13_lv_nmos w=2u l=0.5u
+Xtgp tgo tgcb tgi vdd sg13_lv_pmos w=2u l=0.3u
+Ctg tgo 0 0.428p
+Vtgi tgi 0 {vcm+0.15}
+Vtgc tgc 0 PWL(0 0 300n 0 300.2n {vdd})
+Vtgcb tgcb 0 PWL(0 {vdd} 300n {vdd} 300.2n 0)
+Vtgcm tgcm 0 {vcm}
+Vtgpre tgpre 0 PWL(0 1 299n 1 299.2n 0)
+Stgpre tgo tgcm tgpre 0 swpre
 
 .control
 set num_threads=1
@@ -215,7 +237,8 @@ if m4 > vgsmax
 end
 echo "boot_vgs_max_v = $&vgsmax"
 
-* -- 5. summer: 4 clocks, the 4th p1 from 1708.84 ns (p1's 50 % point 1708.94 ns) to 1948.9 ns
+* -- 5. summer: 4 clocks, the 4th from p2d's fall at 1707.34 ns (its 50 % point 1707.44 ns)
+* -- 6. the x1 sampling gate in the same run
 tran 0.05n 1950n 0 0.1n
 let ysum = v(ys2p) - v(ys2n)
 let ycmsum = (v(ys2p) + v(ys2n)) / 2
@@ -223,12 +246,18 @@ meas tran ysfin find ysum at=1945n
 meas tran sycm find ycmsum at=1945n
 let yserr = abs(ysum - ysfin)
 let ystol = 0.01 * abs(ysfin)
-meas tran yslast when yserr=ystol cross=last from=1708.84n to=1945n
-let summer_settle = (yslast - 1708.94n) * 1e9
+meas tran yslast when yserr=ystol cross=last from=1707.34n to=1945n
+let summer_settle = (yslast - 1707.44n) * 1e9
 let summer_gerr = (ysfin / ((60 * 0.25 + 480 * 0.2 + 600 * 0.3) / 1140) - 1) * 100
 let summer_ycm = sycm
 echo "summer_settle_ns = $&summer_settle"
 echo "summer_gain_err_pct = $&summer_gerr"
 echo "summer_ycm_v = $&summer_ycm"
+meas tran tgfin find v(tgo) at=1200n
+let tgerr = abs(v(tgo) - tgfin)
+let tgtol = 1e-4 * 0.15
+meas tran tglast when tgerr=tgtol cross=last from=300.1n to=1200n
+let tg_settle = (tglast - 300.1n) * 1e9
+echo "tg_x1_settle_ns = $&tg_settle"
 .endc
 .end

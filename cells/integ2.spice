@@ -9,10 +9,10 @@
 * Wire loads are estimates until drawn: 20 fF on each inter-block net, 2 % of each MIM on its
 * bottom plate (Cs2 0.4 pF on sp/sn: 8 fF; Ci2 1.0 pF on the outputs: 20 fF; CMFB 0.2 pF: 4 fF).
 .subckt integ2 x1p x1n vcmx vcmo ib p1 p1b p1d p1db p2 p2b p2d p2db outp outn vdd vss
-Xtsnp x1p sp p1d  vss sg13_lv_nmos w=2u l=0.5u
-Xtspp x1p sp p1db vdd sg13_lv_pmos w=2u l=0.3u
-Xtsnn x1n sn p1d  vss sg13_lv_nmos w=2u l=0.5u
-Xtspn x1n sn p1db vdd sg13_lv_pmos w=2u l=0.3u
+Xtsnp sp p1d  x1p vss sg13_lv_nmos w=2u l=0.5u
+Xtspp sp p1db x1p vdd sg13_lv_pmos w=2u l=0.3u
+Xtsnn sn p1d  x1n vss sg13_lv_nmos w=2u l=0.5u
+Xtspn sn p1db x1n vdd sg13_lv_pmos w=2u l=0.3u
 xsc sp sn vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db sump sumn outp outn cmfb vdd vss sc2
 xota sumn sump outp outn cmfb cmref ib vdd vss ota2
 cwsp sp vss 28f

@@ -25,22 +25,24 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 ## Results
 
 <!-- results:begin -->
-Schematic netlists with estimated wire loads; nothing is drawn yet. The block figures are the worst of
-tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23; the bias
-and ota2_loop figures from this landing's runs, the others from the first landing's, whose cells are
-unchanged but for the bias cell's cascodes), and `signoff run` repeats them all in CI. The whole
-modulator (mod_dc) still gives no figure: every whole run stops with 'timestep too small' before its
-512-clock window ends (signoff/pending, docs/failures.md).
+Schematic netlists with estimated wire loads; nothing is drawn yet. The block figures are the worst
+of tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23;
+ota1_dc, ota1_loop, noise and comp_offset from the first landing's runs, whose cells are unchanged but
+for the bias cell's cascodes), and `signoff run` repeats them all in CI. The whole modulator
+(mod_dc) is not measured in CI: a whole run takes about 27 minutes of one thread and most runs stop
+with 'timestep too small' at a random clock, so each is cut at 6 minutes (signoff/pending,
+docs/failures.md). Its figures below come from one private whole run of the deck at tt (`ngspice -b`
+with signoff's corner header, 2026-12-23) and are not signed off.
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | none yet | tt | not measured: the whole run stops ('timestep too small') |
-| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | none yet | all | not measured, as above |
-| Power, clock generator included (mod_dc) | <= 0.4 mW | none yet | tt | not measured (block benches at tt: ota1 138.9, bias 21.3, clkgen 4.9 uA) |
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7500 | tt | private whole run only; not measured in CI |
+| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.748 at ff_hot (reltol 1e-3) | tt, ff_hot | ss_cold and the samples never reached their end |
+| Power, clock generator included (mod_dc) | <= 0.4 mW | 0.222 mW | tt | private whole run only |
 | First OTA DC gain (ota1_dc) | >= 62 dB | 80.1 dB | ss_cold | met on the schematic (first landing) |
 | First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.7 deg | ff_hot | met on the schematic |
 | Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 74.8 deg | ff_hot | met on the schematic |
-| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 216.5 ns | ss_cold | missed (a private run of signoff's deck with the new bias) |
+| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 216.3 ns | ss_cold | missed (tt 152.4 ns) |
 | Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.31 / 0 us | ss_cold | met |
 | In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.1 uVrms | ff_hot | met on the schematic (first landing) |
 | Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.98 mV | tt | reported (first landing) |
@@ -54,9 +56,9 @@ the Debian packages the project adds):
 
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
                         # ones density over 512 clocks, the input it decodes to beside the one
-                        # measured at the pins, power. Not working yet: the run stops with
-                        # 'timestep too small' before its window ends (signoff/pending,
-                        # docs/failures.md)
+                        # measured at the pins, power. Not working yet: a whole run needs about
+                        # 27 minutes, the bench cuts it at 6 like CI's runs, and most runs also
+                        # stop with 'timestep too small' (signoff/pending, docs/failures.md)
     make test           # the project's tests, the whole sign-off run, the pending list;
                         # ends with 'N passed, N failed'
     make bench B=ota1_loop C=ss_cold   # one bench at one corner, while designing

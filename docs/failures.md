@@ -117,40 +117,51 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   every top plate to vcmx on p2; the inputs join the bottoms while p2d is low, so they open at p2d's rise,
   long after the decision (L3), and the bottoms never float on their own. Result: not enough alone, as
   the review foresaw: whole runs still stop (below).
-- **'Timestep too small' at vinp, still open.** Runs of the new circuit (each `ngspice -b` on a
-  private copy of mod_dc with signoff's corner header, 2026-12-23) stopped at vinp at random clocks:
-  ss_cold clock 11 (no guard), 38 (the first landing's fixed guard), tt clock 176 (fixed guard); most
-  stops fall 20 to 27 ns after clk's rise, in the gap before p1 and p1d rise. Attempts, each at ss_cold:
-  1. the summer's u branch taken from Cs1's bottom plates (sp, sn) instead of the 5 kOhm input node
-     (kept: the input node then carries only the bootstrapped switch): 60 clocks with the fixed
-     guard and 30 with none passed where the old wiring stopped at 38 and 11, but a whole run still
-     stopped at clock 61 (fixed guard) and 41 (adaptive guard);
-  2. the input bootsw replaced by a plain transmission gate (a private trial, not kept): still stopped
-     at vinp at clock 13, so the bootstrap loop is not the cause;
-  3. reltol 1e-4 or chgtol 1e-14 with the adaptive guard: 30 clocks passed, at 1850 to 2160 Newton
-     iterations a clock (a whole run would take 25 to 30 minutes); chgtol 1e-14 stopped at clock 16
-     in a whole run.
-  In the one stop recorded node by node (ss_cold, clock 38), a 1.4 ns step over p2d's fall moved both
-  summer tops down by 0.22 V and vinp by 30 mV at once, far more than the switches' channel charge can
-  explain: big steps over the clock generator's edges leave the solution off, and the next point then
-  cannot converge. Open (pending).
-- **mod_dc's cost (L4).** The fixed 7.5 ns guard held 234 of 346 points a clock at tt. Attempts:
-  1. fewer devices (summer 36 to 26 transistors, the second integrator's bootstrapped switches to
-     transmission gates, 32 to 4): the cost a Newton iteration stayed at 1.36 ms (the load is PSP
-     evaluation: 107 of 120 s);
-  2. bench-side sensing, B and E sources copying the StrongARM's nodes onto 1 nF so the step control
-     sees the decision: 155 to 220 points a clock, but 7 iterations a point and wrong decisions
-     (a +65 mV summer output decided 0): rejected;
-  3. an adaptive guard of XSPICE bridges that reads clk, p1 and the StrongARM's outputs: 0.6 ns
-     breakpoints from 8 ns after clk's fall until p1 falls, then 0.15 ns until 0.3 ns after the
-     decision (a first version that waited for p1's fall saw the fall only after a 2 ns step had
-     crossed the whole decision). Same decisions as the fixed guard over 20 clocks at tt with 21 %
-     fewer iterations (867 a clock), 8 % fewer at ss_cold (932 a clock). XSPICE devices cut ngspice's
-     truncation tolerance to 1 unless xtrtol is set; 1 ps bridge edges gave a 'cause unrecorded'
-     stop, 50 ps edges are used.
-  Relaxed abstol and vntol moved the loop's trajectory (the summer output at clock 0 read 18 mV
-  against 7 mV) and were not used. Best: about 870 to 930 iterations a clock against the 395 of
-  the 5-minute budget (row mod_dc_iterations, pending).
+- **The second integrator's x1 sampling gates were wired gate for drain.** Symptom: x2 never moved
+  (x2_eq_error 1.00, x2 peak 7 mV in a whole ff_hot run) and vcmx, vcmo and x1's CM swung by tens of
+  mV each clock. Cause: the transmission gates that replaced the bootstrapped switches in integ2 were
+  written `X x1p sp p1d vss` (drain, gate, source): p1d drove x1 and the CM references. Fix: `X sp p1d
+  x1p vss`; a whole ff_hot run then gave x1_eq_error 0.0008 and x2_eq_error 0.0027. Every run of this
+  session before the fix (the step-control and stop trials below) had this fault; they are recorded
+  as such and were repeated where they decided something.
+- **bootsw floated during the supply ramp.** Symptom: 'timestep too small' at vinp at 0.49 us of the
+  ss_cold ramp (VDD about 0.5 V). Cause: the clock generator holds ctl and ctlb both near 0 V early in
+  the ramp; the delay chain that holds bb and the gate low was fed from ctlb, so the bootstrap loop
+  floated behind the 5 kOhm source (without the summer, or with a plain gate for the bootsw, the same
+  3-clock run passed). Fix: bootsw makes its own ctln = NOT ctl and feeds the chain from it: the switch
+  is off whenever ctl is low; the same run passed, and sw_ron's rows still hold at every corner.
+- **'Timestep too small' in whole runs, still open.** Whole runs of mod_dc (private `ngspice -b`
+  copies of the deck with signoff's corner headers, 2026-12-23, after the integ2 fix) ended:
+  - adaptive guard, reltol 1e-3, rshunt 1e12: ff_hot complete (ones density 0.748, 716 s); tt
+    complete after the bootsw fix (0.7500, 752 s, but 11 decisions against the summer's sign and x2
+    up to 0.84 V); tt stopped at 118 us before it; ss_cold stopped at 14.7 us ('cause unrecorded');
+  - the first landing's fixed guard, reltol 1e-3 or 1e-4: ss_cold stopped at vinp at 34 and 55 us;
+  - adaptive guard, reltol 1e-4, with rshunt: tt 113 us, ss_cold 277 us; without rshunt: tt complete
+    (0.7500, 1 decision against the summer, 1645 s, before the bootsw fix) and after the bootsw fix
+    tt 20.8 us and ss_cold 40.3 us; reltol 3e-4: tt 7.8 us, ss_cold 15.2 us.
+  Most stops fall 19 to 29 ns after clk's rise (p2d's fall, p1's rise) or 11 to 20 ns after its fall
+  (the decision, p1d's fall). In two stops recorded node by node, a 0.9 to 1.4 ns step crossed a
+  whole clock edge (p1 from 0 to 0.71 V with the comparator's reset in one step; p2d's fall with the
+  DAC opening and the summer's bottoms moving), and no smaller step from there converged: the
+  iteration limit is not the cause (itl4 = 100 gave the identical run). Private trials that still
+  stopped: the input bootsw replaced by a plain gate; the DAC held on Cs1's bottom plates until p1d
+  rises (a p2d/p1d latch in clkgen); the comparator without its kickback dummies; a behavioural
+  comparator (all after the integ2 fix); and, before it, a 2 ns and a 5 ns largest step, method =
+  trap, and the clock generator's 24 fF delay nodes sensed by bench-side E sources on 10 pF. Before
+  the fix maxord = 1 and trtol = 1 passed 60 clocks at tt at two to three times the cost; they were
+  not carried further. Kept from these: the summer's u
+  branch taken from Cs1's bottom plates (sp, sn), so the 5 kOhm input node carries only the
+  bootstrapped switch. Open: signoff/pending.
+- **mod_dc's cost (L4), still open.** 1.36 ms a Newton iteration, 107 of 120 s in device evaluation:
+  fewer devices (summer 36 to 26 transistors, integ2's two bootstrapped switches to transmission
+  gates, 32 to 4) did not move it. The fixed 7.5 ns guard held 234 of 346 points a clock at tt; the
+  adaptive XSPICE guard (0.6 ns breakpoints from 8 ns after clk's fall until p1 falls, 0.15 ns until
+  0.3 ns after the decision; a first version that waited for p1's fall saw it only after a 2 ns step
+  had crossed the whole decision) cut the iterations by 21 % at tt in 20 clocks. Bench-side sensing
+  of the StrongARM's nodes (B and E sources on 1 nF) gave 7 iterations a point and wrong decisions.
+  These three trials ran before the integ2 fix. Best whole runs: 1029 to 1061 iterations a clock at
+  reltol 1e-3, 2347 at 1e-4, against the 395 of the 5-minute budget (row mod_dc_iterations).
+  XSPICE devices cut ngspice's truncation tolerance to 1 unless xtrtol is set.
 - **bias_start never ran its 1 ms ramp (L7).** Cause: `alter` expanded the whole vector pv ('alter:
   too many args.'), so the second transient repeated the 1 us ramp and start_1ms_us read 0. Fix: two
   bias copies on parameter-written supplies, no alter; the supply is printed at 500 us and at the end,
