@@ -1,10 +1,10 @@
 clkgen_timing: non-overlap, delays, DAC break-before-make and supply current of clkgen
 * Design review R10. clkgen alone, clk from the bench at 2.048 MHz (0/VDD, 50 %).
-* Gate loads, the estimated switch gates of the modulator on each output (plus 20 fF wire):
-*   p1, p1b, p2, p2b: 150 fF each (sc1/sc2 top-plate and CMFB switches, summer p1/p2 switches
-*                     and their transmission-gate complements)
-*   p1d, p1db: 150 fF each (ctl/ctlb of four bootsw); p2d, p2db: 150 fF each (sc2 bottom-plate
-*                     short, DAC-side gates)
+* Gate loads, the first landing's estimates of the modulator's switch gates (plus 20 fF wire):
+*   p1, p1b, p2, p2b, p1d, p1db, p2d, p2db: 150 fF each. The modulator now puts the summer's
+*                     bottom-plate switches on p2d and p2db, and two bootsw and integ2's x1 gates on
+*                     p1d and p1db; in the modulator p2 carries about 0.55 to 0.6 pF and p1 about
+*                     0.25 pF (first-landing review L8, open: this bench does not carry them yet)
 *   cmp: 30 fF (comparator clock inverter + wire); dacp, dacpb, dacn, dacnb: 30 fF each.
 * v comes from an ideal bench sample-and-hold that takes a new value right at cmp's rise
 * (just after p1 falls), alternating 1, 0, 1 over cycles 2, 3, 4: the earliest v can change.
