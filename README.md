@@ -26,9 +26,9 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 
 <!-- results:begin -->
 Schematic netlists with estimated wire loads; nothing is drawn yet. The block figures are the worst
-of tt, ss_cold and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-23;
-ota1_dc, ota1_loop, noise and comp_offset from the first landing's runs, whose cells are unchanged but
-for the bias cell's cascodes), and `signoff run` repeats them all in CI. The whole modulator
+of tt, ss_cold and ff_hot from the clean-clone CI run of commit 83c1e68 (`bash .ci/run`, that is
+`signoff run signoff/gridsense.toml`, 2026-12-23: SIGNOFF OPEN, 40 of 63 specification items passed,
+every failure on signoff/pending). The whole modulator
 (mod_dc) is not measured in CI: a whole run takes about 27 minutes of one thread and most runs stop
 with 'timestep too small' at a random clock, so each is cut at 6 minutes (signoff/pending,
 docs/failures.md). Its figures below come from one private whole run of the deck at tt (`ngspice -b`
@@ -39,13 +39,13 @@ with signoff's corner header, 2026-12-23) and are not signed off.
 | Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7500 | tt | private whole run only; not measured in CI |
 | Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.748 at ff_hot (reltol 1e-3) | tt, ff_hot | ss_cold and the samples never reached their end |
 | Power, clock generator included (mod_dc) | <= 0.4 mW | 0.222 mW | tt | private whole run only |
-| First OTA DC gain (ota1_dc) | >= 62 dB | 80.1 dB | ss_cold | met on the schematic (first landing) |
-| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.7 deg | ff_hot | met on the schematic |
+| First OTA DC gain (ota1_dc) | >= 62 dB | 79.8 dB | ss_cold | met on the schematic |
+| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.8 deg | ff_hot | met on the schematic |
 | Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 74.8 deg | ff_hot | met on the schematic |
-| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 216.3 ns | ss_cold | missed (tt 152.4 ns) |
+| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 216.3 ns | ss_cold | missed (least 119.6 ns, ff_hot) |
 | Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.31 / 0 us | ss_cold | met |
-| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.1 uVrms | ff_hot | met on the schematic (first landing) |
-| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.98 mV | tt | reported (first landing) |
+| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.2 uVrms | ff_hot | met on the schematic |
+| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.98 mV | tt | reported |
 | Model, SNDR, sinc3 and its flow | | | | not built yet (pending) |
 <!-- results:end -->
 

@@ -10,11 +10,11 @@ run repeats; the second review's cases S1 and S2 are the two cases of that revie
 
 | # | Finding | Test or run | Result | Run |
 |---|---|---|---|---|
-| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | missed at ss_cold: settle_ns 225.1 (slew 38 V/us, 10 % band at 69.9 ns, linear part 155.2 ns); tt 146.3, ff_hot 109.9; fcl_mhz >= 15.1 at every corner (pending: integ1_settling) | signoff sim, every corner |
+| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | missed at ss_cold: settle_ns 216.3 with the cascoded bias (225.1 in the first landing); least 119.6 (ff_hot); fcl_mhz >= 15.8 at every corner (pending: integ1_settling) | CI run of 83c1e68 (signoff run, 2026-12-23) |
 | R2 | Summing-node switch cuts off in the jump | `sw_ron`: p2 top-plate transmission gate over 0 to 0.7 V (row sw_p2_top_plate, max 1.5 kOhm); `integ1_step` at ss_cold | met: 1097.5 ohm at ss_cold (max over 0 to 0.7 V; tt 266.6, ff_hot 195.2); integ1_step at ss_cold as R1 | signoff sim, every corner |
 | R3 | Phase margin only in p2 | `ota1_loop` runs p1 (hold) and p2 (transfer) with their loads, prints each margin; rows ota1_phase_margin (locked, the lower), ota1_pm_hold, ota1_pm_transfer | met: pm_p1_deg 70.9 to 76.2, pm_p2_deg 71.7 to 76.9 (lowest at ff_hot); booster loops 60.6 deg (ota1) and 72.2 deg (ota2) at ff_hot | signoff sim, every corner |
 | R4 | No DC operating point in the loop bench | `ota1_loop`: bench-side 1 GOhm paths to vcmx and an ideal CM loop through 1 GOhm; prints out_cm_v and sum_cm_v; `integ1_step` starts from 0 V with a supply ramp and 32 clocks, prints out_cm_v and sum_cm_v before the step | ota1_loop and integ1_step find an operating point at every corner; integ1_step before the step: out_cm_v 0.548 (ss_cold), 0.701 (ff_hot), sum_cm_v 0.264 and 0.350 | signoff sim, every corner |
-| R5 | Bias spread | `bias_start` at every corner: ib1, ib2, start-up after 1 us and 1 ms ramps (rows bias_start_1us, bias_start_1ms, bias_current) | met: ib1 4.83 / 2.89 / 8.17 uA (tt / ss_cold / ff_hot: 0.60x to 1.69x), start-up <= 0.114 us after the supply reaches 90 % (1 us and 1 ms ramps); a private run without the start-up device also started (the weak-inversion core has no stable zero state in these models), so the bench does not prove the start-up device | signoff sim, every corner |
+| R5 | Bias spread | `bias_start` at every corner: ib1, ib2, start-up after 1 us and 1 ms ramps (locked rows bias_startup_fast_ramp, bias_startup_slow_ramp; bias_current) | met: start-up <= 0.309 us after a 1 us ramp (ss_cold) and 0 after a 1 ms ramp (the first landing's 1 ms figure came from a run that repeated the 1 us ramp, L7); ib1 4.52 / 3.08 / 7.23 uA (tt / ss_cold / ff_hot) with the cascoded bias; bias 21.3 uA at tt. Without its start-up devices the cascoded bias starts 10.3 us late after a 1 us ramp at ss_cold (a private run), so the row sees the start-up device | CI run of 83c1e68; ib1 from signoff sim bias_start, every corner |
 | R6 | Comparator latch polarity | `comp` is a StrongARM into inverters and a NAND latch (both inputs high hold); `comp_timing`: decision at 1 mV, v held through the reset, dout margin to clk's rise (rows comp_decision, comp_holds, comp_dout_margin) | met: decision 0.56 to 1.57 ns (ss_cold worst), v held 1, dout margin >= 228.3 ns, v valid 12.1 ns before the DAC phase | signoff sim, every corner |
 | R7 | Summing nodes "reset in p1" | sc1 resets only the Cs top plates; `mod_dc` prints ota1's summing-node CM minus vcmx (row summing_node_cm) | not measured: mod_dc gives no figure yet (pending); integ1_step shows the summing nodes 0.26 to 0.35 V before the step | signoff sim, every corner |
 | R8 | SNDR band counts the window's DC leakage | not built yet: scripts/sndr.tcl and its tests (pending: sndr_script) | open | - |
