@@ -41,48 +41,49 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 .save v(dout) v(vinp) v(vinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ysp) v(xdut.ysn)
 + v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.vcmx) i(Vvdd) i(Vrp) i(Vrn) i(Vip) i(Vin) v(pv) v(pt) v(pf)
 * the step is a sixteenth of the clock period, so the linearized grid holds the sampling instants
-* Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator"):
+* Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator" and "Third
+* landing"):
 * - the comparator's and the latches' nodes hold a few fF. Large implicit (Gear) steps across a
-*   decision settle the StrongARM into its metastable point or flip a resolved latch, and the
-*   charge-based step control does not see fF nodes. A bench-side guard follows the circuit's own
-*   edges (XSPICE bridges read the nodes and load nothing): from 8 ns after clk's fall until p1
-*   starts to fall, a dac_bridge output toggles every 0.6 ns; from p1's fall (cmp rises on it)
-*   until 0.3 ns after the StrongARM has decided (op or on past 0.8 VDD), or 5 ns at most, another
-*   toggles every 0.15 ns. Each ramp corner is a breakpoint where ngspice restarts with a tenth of
-*   the gap, so no step in the decision exceeds about 0.06 ns, at every corner and sample, and the
-*   guard lasts only as long as that corner's decision (first-landing review L4: a fixed 7.5 ns
-*   window held 192 of 314 points a clock).
-* - reltol 1e-4 (the project's setting for every other bench) and no rshunt: a whole tt run at
-*   reltol 1e-3 reached its end with 11 decisions against the summer's sign (1 at 1e-4) and x2 at
-*   0.84 V; rshunt = 1e12 did not cure the 'timestep too small' stops (docs/failures.md). A whole run
-*   at these settings takes about 27 minutes of one thread. Outside the guard the charge tolerance
-*   is 1e-13 C.
-* - xtrtol = 7 keeps ngspice's truncation tolerance, which XSPICE devices would otherwise cut to 1.
-.option reltol=1e-4 chgtol=1e-13 xtrtol=7
-Agad [clk xdut.p1 xdut.xcmp.op xdut.xcmp.on] [gck gp1 gop gon] gadc
-.model gadc adc_bridge(in_low={0.8*vdd} in_high={0.95*vdd} rise_delay=10e-12 fall_delay=10e-12)
-* coarse: 8 ns after clk falls (gc8 low) until p1 falls (gp1 low)
-Agc8 gck gc8 gdl8
-.model gdl8 d_buffer(rise_delay=1e-12 fall_delay=8e-9)
-Agcw [~gc8 gp1] gcwin gand
-.model gand d_and(rise_delay=10e-12 fall_delay=10e-12)
-Agco [gcwin gcos] gcosn gnandc
-.model gnandc d_nand(rise_delay=0.6e-9 fall_delay=0.6e-9)
-Agcb gcosn gcos gbuf
-.model gbuf d_buffer(rise_delay=10e-12 fall_delay=10e-12)
-* fine: p1 low, not yet decided (plus 0.3 ns), and at most 5 ns after p1's fall
-Agdc [gop gon] gdec gor3
-.model gor3 d_or(rise_delay=0.3e-9 fall_delay=1e-12)
-Agmx gp1 gmax gdl5
-.model gdl5 d_buffer(rise_delay=1e-12 fall_delay=5e-9)
-Agwn [~gp1 ~gdec gmax] gwin gand
-Agos [gwin gosc] goscn gnandf
-.model gnandf d_nand(rise_delay=0.15e-9 fall_delay=0.15e-9)
-Agob goscn gosc gbuf
-Agda [gosc gcos] [gfine gcoarse] gdac
-.model gdac dac_bridge(out_low=0 out_high=1 t_rise=50e-12 t_fall=50e-12)
-Rgfine gfine 0 1meg
-Rgcoarse gcoarse 0 1meg
+*   decision settle the StrongARM into its metastable point or flip it (wrong decisions at 10 mV with
+*   no guard), and the charge-based step control does not see fF nodes. Bench-side step limiters
+*   hold the step where it matters, without breakpoints (a breakpoint restarts at first order with a
+*   tenth of the gap, which made the XSPICE toggling guard of the second landing cost 240 of 420 points
+*   a clock): a B source drives a windowed sine into 1 pF on a node of its own, and the truncation-
+*   error control keeps the step near 0.44/omega while the window is open. The windows follow the
+*   circuit's own nodes, read by B sources that load nothing:
+*   fine:   from the clock generator's s2 (the delay node before p1 falls) past 0.3 VDD, so that
+*           p1's fall is not crossed in one step, until 1.4 ns after p1 falls (cmp rises on it: the
+*           decision), about 18 ps a step;
+*   medium: 0.8 to 6 ns after each edge of p1 (p1d's edges, the bootstrapped switches and the second
+*           integrator's sampling gate), about 0.14 ns a step.
+* - Whole runs stopped with 'timestep too small' where a step of 0.5 to 1.5 ns met a clock-generator
+*   edge and its Newton iteration failed; no smaller step converged after it. ngspice then restarts
+*   from the failed iterate, and the kit's PSP devices (OSDI) have no voltage limiting, so the
+*   restarts do not recover; the node it names (vinp) is the first unconverged node of the list, not
+*   the place. KLU as the linear solver (this deck has no .noise) and the bootstrapped switch that no
+*   longer shorts the input at its edges ran 100 clocks at tt, ss_cold and ff_hot where the Sparse
+*   solver stopped (rshunt = 1e11 stopped too). A whole tt run ends (1934 s); whole runs at ss_cold and ff_hot
+*   still stop, after 128 and 121 us (docs/failures.md, "Third landing"): the bench is cut in CI
+*   and its rows are pending.
+* - reltol 1e-3 with chgtol 3e-14: the fF nodes keep the charge tolerance of the second landing's
+*   reltol 1e-4 with chgtol 1e-13 (reltol x chgtol = 3e-17 C), the pF nodes take 1e-3. At 1e-3 with
+*   chgtol 1e-13 x2 rose to 0.86 V at ss_cold (0.48 V at the tighter settings).
+.option reltol=1e-3 chgtol=3e-14 klu
+* pre and fine window, one limiter: open from the clock generator's s2 (the delay node before p1
+* falls) past 0.3 VDD, through p1's fall, until p1 filtered by 1 ns has fallen to 0.25 VDD (1.4 ns
+* after p1's fall): about 18 ps a step
+Bp1 p1c 0 V = v(xdut.p1)
+Rwf p1c wpf 1k
+Cwf wpf 0 1p
+Bwf wf 0 V = 1/(1+exp(-(v(xdut.xclk.s2)-0.3*{vdd})/(0.03*{vdd}))) * min(1, 1/(1+exp(-(v(p1c)-0.5*{vdd})/(0.03*{vdd}))) + 1/(1+exp(-(v(wpf)-v(p1c)-0.25*{vdd})/(0.03*{vdd}))))
+Blf lf 0 V = v(wf)*sin(6.2831853*4e9*time)
+Clf lf 0 1p
+* medium window: the time since p1's last edge from a 5 ns filter, open from 0.8 to 6 ns
+Rwm p1c wmf 5k
+Cwm wmf 0 1p
+Bwm wm 0 V = 1/(1+exp(-(-5n*ln(max(abs(v(p1c)-v(wmf))/{vdd},1e-12)) - 0.8n)/0.1n)) * 1/(1+exp((-5n*ln(max(abs(v(p1c)-v(wmf))/{vdd},1e-12)) - 6n)/0.3n))
+Blm lm 0 V = v(wm)*sin(6.2831853*0.5e9*time)
+Clm lm 0 1p
 .tran 30.517578125n {tstop}
 
 .control

@@ -1,4 +1,4 @@
-ota2_dc: ota2 open-loop DC transfer with the real bias cell and a bench-side ideal CM loop
+ota2_dc: ota2 open-loop DC transfer, real bias cell, bench-side ideal CM loop, its loads in p1
 * The bias cell (cells/bias.spice) sinks ib2 out of ota2's ib pin and gives vcmx (input CM) and
 * vcmo (output CM target), so the bias spread over the corners is the real one. ib1 is sunk from a
 * bench-side 0.45 V drop below vdd (a stand-in for ota1's ib diode).
@@ -11,6 +11,36 @@ ota2_dc: ota2 open-loop DC transfer with the real bias cell and a bench-side ide
 * offset_mv (input offset: vid where vod = 0; with --samples it shows the mismatch),
 * ib2_ua (the bias cell's current out of ib2), idd_bias_ua; from copy 3 below: boost2_gain_db,
 * pm_boost2_deg, boost2_ugb_mhz, ring2_mv, ring2_step_v, ring2_overshoot_mv.
+* Loads (first-landing review L6): the OTA under test, X1, carries its next stages exactly as
+* gridsense_mod connects them, frozen in the hold phase p1 (p1 and p1d high, p2 and p2d low), the
+* real cells and devices on fixed bench clock levels:
+*  - its own sc2 (instance of the cell): Ci2 1 pF from each output to the OTA input it feeds back to
+*    (sump = inn, sumn = inp, as in integ2), the SC-CMFB sense caps to cmfb, the refresh caps and
+*    their eight transmission gates between the outputs, cmfb, cmref and vcmo; on the input side
+*    Cs2, its p2d p-to-n short and vcmo ties, its top-plate switches, and integ2's four x1 sampling
+*    gates (copied as kit devices, NMOS 2u/0.5u on p1d, PMOS 2u/0.3u on p1db);
+*  - the summer (instance of the cell): the x2 input gates and C2 on x2p/x2n, its vcmo resets and its
+*    vcmx top-plate reset;
+*  - the wire loads of integ2 (44 fF on each output, 28 fF on its sp/sn, 20 fF on the summing nodes)
+*    and gridsense_mod (20 fF on ysp/ysn, usp/usn, vcmx, vcmo; integ1's 60 fF on usp/usn).
+*  The loads hang on the bias cell's vcmx and vcmo, as in the modulator, and on the bench's vdd
+*  (PMOS bulks), not on vddo: idd_ua is still the OTA's own current.
+*  Bench stand-ins, none with a resistive path to x2 (each sits behind Cs2, C1 or Cu, open at DC):
+*  x1 at vcmo (an ideal buffer: ota1's output at zero signal), u (usp/usn, Cs1's bottom plates) at
+*  vcm; 1 TOhm from ysp/ysn to vcmx: in p1 the summer's top plates touch nothing but their own open
+*  p2 switch to vcmx, so they float (in ota1_dc the operating point failed without it); with both of
+*  its ends at vcmx it carries no current.
+* Why p1: the p2 state (p2 and p2d high) was run beside it in a trial of this deck: the gain came
+*  out lower in p1 by 0.027 dB at tt, 0.058 dB at ff_hot and 0.02 to 0.03 dB at 125 C, 1.08 V; at
+*  ss_cold the two agree within the sweep's resolution (0.003 dB). In p1 the summer's x2 gates are
+*  on, so the outputs reach C2's bottom plates, where the open vcmo resets leak; in p2 that path
+*  first passes the open input gate. Neither phase has a
+*  closed switch from an output to a fixed level or to the other output (the first landing's summer
+*  had two 0.15u/8u gates across the pair in p2: 37 dB of ota2's gain at ss_cold).
+* loaded_gain_loss_db: copy 2 below is the same OTA with its own bias cell and CM loop and the bench's
+*  former 1 pF loads, no next stages; both copies are driven by the same vid and computed from one
+*  sweep, each at its own vod = 0: loss = (copy 2's gain) - dc_gain_db. Every other figure above is the
+*  loaded X1's. (With --samples the two copies draw separate mismatch, a small spread in the loss.)
 Vpv pv 0 {vdd}
 Vdd vdd 0 {vdd}
 Vdo vddo 0 {vdd}
@@ -23,9 +53,55 @@ Vid vid 0 0
 Ep inp vcmx vid 0 0.5
 En inn vcmx vid 0 -0.5
 Bc cmfb 0 V = max(0, min(0.8, v(cmref) + 30*((v(outp)+v(outn))/2 - v(vcmo))))
-Cp outp 0 1p
-Cn outn 0 1p
 X1 inp inn outp outn cmfb cmref ib2x vddo 0 ota2
+* ---- X1's loads in p1 (hold): fixed clock levels ----
+Vck1 p1 0 {vdd}
+Vck2 p1b 0 0
+Vck3 p1d 0 {vdd}
+Vck4 p1db 0 0
+Vck5 p2 0 0
+Vck6 p2b 0 {vdd}
+Vck7 p2d 0 0
+Vck8 p2db 0 {vdd}
+* integ2: the x1 sampling gates (as in cells/integ2.spice) and own sc2; sump = inn, sumn = inp
+Xtsnp s2p p1d  x1s 0   sg13_lv_nmos w=2u l=0.5u
+Xtspp s2p p1db x1s vdd sg13_lv_pmos w=2u l=0.3u
+Xtsnn s2n p1d  x1s 0   sg13_lv_nmos w=2u l=0.5u
+Xtspn s2n p1db x1s vdd sg13_lv_pmos w=2u l=0.3u
+Xsc2 s2p s2n vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db inn inp outp outn cmfb vdd 0 sc2
+* stand-ins: x1 (ota1's outputs) at vcmo, u (Cs1's bottom plates) at vcm
+Ex1 x1s 0 vcmo 0 1
+Vusp usp 0 {vcm}
+Vusn usn 0 {vcm}
+* the summer: x2 = X1's outputs
+Xsum usp usn x1s x1s outp outn p2 p2d p2db vcmx vcmo ysp ysn vdd 0 summer
+Rtyp ysp vcmx 1T
+Rtyn ysn vcmx 1T
+* wire loads: integ2 (outputs, its sp/sn, summing nodes), integ1 (usp/usn), gridsense_mod
+Cwop outp 0 44f
+Cwon outn 0 44f
+Cw2p s2p 0 28f
+Cw2n s2n 0 28f
+Cwip inp 0 20f
+Cwin inn 0 20f
+Cwsp usp 0 60f
+Cwsn usn 0 60f
+Cwup usp 0 20f
+Cwun usn 0 20f
+Cwyp ysp 0 20f
+Cwyn ysn 0 20f
+Cwcx vcmx 0 20f
+Cwco vcmo 0 20f
+* ---- copy 2: ota2 alone (the former bench), own bias cell and supply, same vid ----
+Vd2 vdd2 0 {vdd}
+XB2 ib1_2 ib2_2 vcmx2 vcmo2 vdd2 0 bias
+Vs2 vdd2 ib1_2 0.45
+Ep2 inp2 vcmx2 vid 0 0.5
+En2 inn2 vcmx2 vid 0 -0.5
+Bc2 cmfb2 0 V = max(0, min(0.8, v(cmref2) + 30*((v(outp2)+v(outn2))/2 - v(vcmo2))))
+Cp2 outp2 0 1p
+Cn2 outn2 0 1p
+X2 inp2 inn2 outp2 outn2 cmfb2 cmref2 ib2_2 vdd2 0 ota2
 * ---- booster loop and ring test: copy 3, ota2 in the p1 hold configuration, own bias cell ----
 * Ci2 1 pF from each summing node to its output; output load in p1: summer 0.6 pF, CMFB caps 0.25 pF
 * to cmfb, wire and bottom plates 0.05 pF (0.65 pF to ground). DC paths: 1 MOhm from each summing node
@@ -94,6 +170,12 @@ end
 let g3db = 20*log10(g3)
 echo "dc_gain_db = $&gdb"
 echo "gain_0p45_db = $&g3db"
+let vod2 = v(outp2) - v(outn2)
+let g2 = deriv(vod2)
+meas dc g02 find g2 when vod2=0
+let gadb = 20*log10(g02)
+let lgl = gadb - gdb
+echo "loaded_gain_loss_db = $&lgl"
 * ---- booster loop of copy 3 ----
 alter @ibf3[acmag] = 1
 ac dec 20 1k 10G
@@ -113,6 +195,23 @@ let fbm = fb/1e6
 echo "pm_boost2_deg = $&pmb"
 echo "boost2_ugb_mhz = $&fbm"
 * ---- ring test: copy 3, 0.25 V differential step in the p1 hold ----
+* The DC copies are parked first (supplies, clocks and stand-ins to 0): left at their open-loop
+* operating point, X1 and copy 2 would set the transient's steps (in ota1_dc: 3487 points, 10
+* iterations a point, against 688 points parked). Parked, the ring figures follow copy 3's own steps:
+* against the former deck (its one DC copy unparked) they moved by at most 1.6 %
+* (ring2_dm_mv at ss_cold).
+alter vdd dc=0
+alter vdo dc=0
+alter vdb dc=0
+alter vib1 dc=0
+alter vd2 dc=0
+alter vs2 dc=0
+alter vck1 dc=0
+alter vck3 dc=0
+alter vck6 dc=0
+alter vck8 dc=0
+alter vusp dc=0
+alter vusn dc=0
 tran 0.1n 320n 0 0.5n
 let vodst = v(outp3) - v(outn3)
 meas tran od0 find vodst at=19n

@@ -8,8 +8,9 @@
 * On:  Cb's bottom plate bb follows the input (Xbin), its top plate bt drives the gate (Xpg).
 * PMOS bulks of Xch, Xpg sit on bt (one n-well), the highest node while on (Xpu and the delay
 * inverters on vdd); NMOS bulks on vss (p-substrate).
-* Gate load on the clock pins: ctl one NMOS (1u x 0.13u), one PMOS (1u x 0.13u) and a minimum inverter
-* (0.3u and 0.6u x 0.13u); ctlb one NMOS (0.5u x 0.13u, Xgo2): under 5 fF each.
+* Gate load on the clock pins: ctl one NMOS (1u x 0.13u, Xpgon), one PMOS (1u x 0.13u, Xpu), the NOR's
+* pair (1u and 0.5u x 0.13u) and a long-channel inverter (0.3u and 0.6u x 0.5u); ctlb one NMOS
+* (1u x 0.13u, Xgo2): under 10 fF each.
 .subckt bootsw in out ctl ctlb vdd vss
 * main switch: W/L = 12 at L = 0.5u (long L, lower Vt, more overdrive): Ron about 0.3 kOhm at ss_cold,
 * small beside the 5 kOhm source leg; gate cap about 45 fF sets Cb below
@@ -19,32 +20,38 @@ Xsw   in   g    out  vss  sg13_lv_nmos w=6u l=0.5u ng=2
 Xcb   bt   bb   cap_cmim w=16.3u l=16.3u
 * off: recharge Cb to VDD. Xch's gate is the switch gate: on while g = 0, off (VGS = 0) while g = bt
 Xch   bt   g    vdd  bt   sg13_lv_pmos w=2u l=0.13u
-* bb to vss, gated by cd = NOT ctl delayed by three inverters (about 0.3 ns): at turn-on bb stays
-* grounded while Cb charges the gate, so bb is not dragged below vss (a failure met: bb -0.26 V
-* and 1.58 V gate-drain on Xpgon at ff_hot); 4u: holds bb within 0.1 V of vss against the gate's
-* charging current, and at turn-off brings bt down to VDD before g is down
+* bb to vss, gated by cd = NOR(ctl, ctl delayed): cd falls at once when ctl rises (bb and the gate
+* are let go together) and rises only a delay after ctl falls, when the gate is already down (below).
+* Off, it recharges Cb's bottom plate; 4u holds bb within 0.1 V of vss and brings bt down to VDD.
 Xbb   bb   cd   vss  vss  sg13_lv_nmos w=4u l=0.13u
-* ctln = NOT ctl, made here: while the supply ramps the clock generator holds ctl and ctlb both near
-* 0 V, and a delay chain fed from ctlb then left Xbb and Xgo off, the bootstrap loop floating behind
-* the 5 kOhm source (a failure met: 'timestep too small' at vinp at 0.49 us of the ss_cold ramp).
-* From ctl alone, the switch is held off whenever ctl is low, whatever ctlb does. Minimum inverter.
-Xnn   ctln ctl  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-Xnp   ctln ctl  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u
-* delay of ctln: two long-channel inverters (L = 0.5u, slow on purpose, a few fF of load)
-Xd1n  cdi  ctln vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-Xd1p  cdi  ctln vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u
-Xd2n  cd   cdi  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-Xd2p  cd   cdi  vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u
+* cd = NOR(ctl, cdl): while the supply ramps the clock generator holds ctl and ctlb both near 0 V;
+* from ctl alone the switch is then held off whatever ctlb does (a failure met: 'timestep too small'
+* at vinp at 0.49 us of the ss_cold ramp when the chain was fed from ctlb).
+* The bottom plate is never grounded while the gate is up. In the first cut bb was grounded a delay
+* after turn-on and before the gate was down at turn-off, so the input node was shorted to vss through
+* Xbin and Xbb at every p1d edge (vinp -0.30 V at turn-on through the 5 kOhm leg, tt). What is left is
+* capacitive: as the gate falls, Cb gives charge through Xpg and bb follows it down (vinp -0.23 V at
+* turn-off, -0.15 V at turn-on, recovered within 1 ns, tt; private whole runs, docs/failures.md).
+* delay of ctl: two long-channel inverters (L = 0.5u, slow on purpose, a few fF of load): cd rises about 0.4 ns after ctl falls (tt)
+Xd1n  cdi  ctl  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+Xd1p  cdi  ctl  vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u
+Xd2n  cdl  cdi  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+Xd2p  cdl  cdi  vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u
+* NOR: series PMOS 1u (cd drives about 10 fF of gates), parallel NMOS 0.5u: cd falls within tens of ps
+Xn1p  cdx  ctl  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
+Xn2p  cd   cdl  cdx  vdd  sg13_lv_pmos w=1u l=0.13u
+Xn1n  cd   ctl  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+Xn2n  cd   cdl  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 * off: gate to vss through a cascode (gate at vdd) so neither NMOS sees more than VDD while g is boosted
-* weaker (0.5u) than Xbb so g falls after bt has come down (the top plate is already open then)
+* on cd, a delay after ctl falls: it holds g low through the off phase (Xgc2, Xgo2 take it down first)
 Xgc   g    vdd  gm   vss  sg13_lv_nmos w=0.5u l=0.13u
 Xgo   gm   cd   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 * off, undelayed: a second cascoded pull-down on ctlb itself, so the gate is held low as soon as ctlb
-* rises, while the delayed cd has not risen yet (the first landing added it for a stop at vinp in the
-* ss_cold supply ramp; with ctl and ctlb both near 0 V early in the ramp, ctln above holds the switch).
-* 0.5u like Xgc/Xgo: it only has to hold g, not to discharge it fast
-Xgc2  g    vdd  gm2  vss  sg13_lv_nmos w=0.5u l=0.13u
-Xgo2  gm2  ctlb vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+* rises, while the delayed cd has not risen yet (with ctl and ctlb both near 0 V early in the supply
+* ramp, cd above holds the switch). 1u: the gate is down (under 0.1 V, tt) before cd grounds the
+* bottom plate
+Xgc2  g    vdd  gm2  vss  sg13_lv_nmos w=1u l=0.13u
+Xgo2  gm2  ctlb vss  vss  sg13_lv_nmos w=1u l=0.13u
 * on: bt to the gate (3u: charges the 60 fF gate in about 0.3 ns; wider dragged bb below vss);
 * its gate pg is pulled to bb (= the input) so its VGS is -VDD, never -2 VDD
 Xpg   g    pg   bt   bt   sg13_lv_pmos w=3u l=0.13u

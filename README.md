@@ -29,15 +29,16 @@ Schematic netlists with estimated wire loads; nothing is drawn yet. The block fi
 of tt, ss_cold and ff_hot from the clean-clone CI run of commit 83c1e68 (`bash .ci/run`, that is
 `signoff run signoff/gridsense.toml`, 2026-12-23: SIGNOFF OPEN, 40 of 63 specification items passed,
 every failure on signoff/pending). The whole modulator
-(mod_dc) is not measured in CI: a whole run takes about 27 minutes of one thread and most runs stop
-with 'timestep too small' at a random clock, so each is cut at 6 minutes (signoff/pending,
-docs/failures.md). Its figures below come from one private whole run of the deck at tt (`ngspice -b`
-with signoff's corner header, 2026-12-23) and are not signed off.
+(mod_dc) is not measured in CI: a whole run takes 32 minutes of one thread at tt, and the runs at
+ss_cold, ff_hot and under mismatch still stop with 'timestep too small' before their end, so each is
+cut at 6 minutes (signoff/pending, docs/failures.md). Its figures below come from one private whole
+run of the committed deck at tt (`ngspice -b` with signoff's corner header, 2026-12-23) and are not
+signed off.
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7500 | tt | private whole run only; not measured in CI |
-| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.748 at ff_hot (reltol 1e-3) | tt, ff_hot | ss_cold and the samples never reached their end |
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7520 | tt | private whole run only; not measured in CI |
+| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.748 at ff_hot (second landing, reltol 1e-3) | tt, ff_hot | ss_cold and the samples never reached their end |
 | Power, clock generator included (mod_dc) | <= 0.4 mW | 0.222 mW | tt | private whole run only |
 | First OTA DC gain (ota1_dc) | >= 62 dB | 79.8 dB | ss_cold | met on the schematic |
 | First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.8 deg | ff_hot | met on the schematic |
@@ -57,8 +58,8 @@ the Debian packages the project adds):
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
                         # ones density over 512 clocks, the input it decodes to beside the one
                         # measured at the pins, power. Not working yet: a whole run needs about
-                        # 27 minutes, the bench cuts it at 6 like CI's runs, and most runs also
-                        # stop with 'timestep too small' (signoff/pending, docs/failures.md)
+                        # 32 minutes and the bench cuts it at 6 like CI's runs (signoff/pending,
+                        # docs/failures.md)
     make test           # the project's tests, the whole sign-off run, the pending list;
                         # ends with 'N passed, N failed'
     make bench B=ota1_loop C=ss_cold   # one bench at one corner, while designing

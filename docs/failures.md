@@ -171,3 +171,73 @@ Each failure met while designing, in a few lines: symptom, cause, fix. Newest la
   inversion, and the drains of the 8x device and the output sinks followed VDD (ib1 +7 to +12 % from
   0.9 VDD to VDD). Fix: cascodes over the 8x device and the sinks from one gate (vc), R1 64 um:
   0.7 to 1.3 %, and every bias row met.
+
+## Third landing: the stops located, the bootstrapped switch's input short, step limiters
+All runs here are private `ngspice -b` runs of copies of mod_dc.sp under signoff's corner headers
+(2026-12-23, third session), 45 to 100 clocks unless a line says 'whole run'.
+- **Where the runs stop.** The second landing's deck stopped at tt at 20.77 us every time (a 2.5-minute
+  reproduction). Every node was saved around the stop. The last accepted point was 3.4 ns after the
+  decision. The clock generator's b1 (the restoring inverter of the p1-to-p1d delay unit) had started
+  to fall, and the steps had doubled from 0.03 to 0.5 ns over the delay unit's slow ramp. The next
+  step crossed p1d's fall, the bootstrapped switches' turn-off. Other runs stopped at the same edge:
+  - 11.49 us (trtol 30) and 13.44 us (reltol 3e-4) at tt;
+  - 40.30 us and 18.33 us at ss_cold.
+  The other stops met fall on edges of the same chain: 20.3 ns after clk's rise (p1's rise), and p2d's
+  rise at ss_cold.
+- **Why no smaller step converges.** Read from ngspice's transient and Newton source. After a failed
+  Newton step the step is cut by 8 and retried from the last, failed iterate. The kit's PSP devices
+  (OSDI) linearise around that iterate and have no voltage limiting. So once one iterate has diverged,
+  every retry fails, down to the smallest step. The node that the message names (vinp) is only the
+  first unconverged node in ngspice's list. The same stop named vinp with a 1 pF capacitor on vinp
+  too. Runs with XSPICE bridges say 'cause unrecorded' instead, because a device set the
+  non-convergence flag.
+- **bootsw shorted the input to vss at each p1d edge.** Cause: Xbb grounded Cb's bottom plate from a
+  delayed copy of NOT ctl. It let go about 0.4 ns after the gate had risen at turn-on, and grounded bb
+  before the gate was down at turn-off. In both gaps Xbin connected vinp to vss: vinp fell 0.30 V at
+  turn-on through the 5 kOhm leg (tt). Fix: Xbb and Xgo are gated by cd = NOR(ctl, ctl delayed). cd
+  falls at once when ctl rises and rises a delay after ctl falls. Xgc2/Xgo2, on ctlb, are 1u, so the
+  gate is under 0.1 V before bb is grounded.
+  - What is left is capacitive: vinp moves -0.15 V at turn-on and -0.23 V at turn-off, recovered
+    within 1 ns (tt).
+  - sw_ron meets every row at tt, ss_cold and ff_hot; the main switch's largest VGS is 1.19 V at
+    ff_hot.
+  - With the fix, the tt stops at 20.77, 11.49 and 11.98 us were gone over 45 clocks. ss_cold with
+    trtol 30 still stopped at 18.33 us.
+- **The decision guard's cost and a breakpoint-free guard.** Every breakpoint restarts ngspice at
+  first order with a tenth of the gap. So the second landing's XSPICE guard (0.15 ns toggles) held 240
+  of 420 points a clock. With no guard at all, tt ran 45 clocks without a stop, but decided wrong at
+  +10 and +13 mV. The replacement is a step limiter: a B source drives a windowed sine into 1 pF on a
+  node of its own, and the truncation-error control holds the step near 0.44/omega while the window
+  is open. The windows follow p1 and the clock generator's s2 through B sources that load nothing.
+  - All the limiter runs decided right at every corner.
+  - A fine window alone stopped: in the ss_cold supply ramp at 1.17 us, and at tt at 31.5 us.
+  - A medium window over the first 32 ns after each clk edge: no stop in 60 clocks at tt and ss_cold,
+    but 3.8 s a clock.
+- **Tolerances.** 'x2 peak' is the largest differential x2. At reltol 1e-4 with chgtol 1e-13 it is
+  0.19 V at tt and 0.48 V at ss_cold.
+  - reltol 1e-3, chgtol 1e-13, no guard: the loop ran away (y 0.81 V, 11 wrong decisions in 41
+    clocks). The same with the XSPICE guard: x2 peak 0.86 V at ss_cold.
+  - reltol 1e-3, chgtol 3e-14 (the same charge tolerance on fF nodes as 1e-4 with 1e-13): tt and
+    ff_hot agree with the tight settings. ss_cold gives 0.86 V without a window around p1d's edges,
+    and 0.47 to 0.49 V with one.
+  - trtol 70: 1.49 s a clock at tt, but ss_cold gave x2 peak 0.86 V and 2 wrong decisions.
+  - trtol 30 and reltol 3e-4 stopped.
+- **Solver and shunts.** The ss_cold ramp stop at 1.17 us (a 2-second reproduction) passed with each
+  of KLU, rshunt 1e9, rshunt 1e11 and method = trap. Over 100 clocks:
+  - with KLU, the limiters (fine from s2 to 1.4 ns after p1 falls, medium 0.8 to 6 ns after each p1
+    edge) and reltol 1e-3, chgtol 3e-14: no stop at tt, ss_cold or ff_hot, 3.2 s a clock, x2 peak
+    0.19, 0.49 and 0.10 V, no wrong decision;
+  - rshunt 1e11 in place of KLU stopped at tt at 14.7 us;
+  - a fine window of 1 ns stopped at ff_hot at 42.7 us;
+  - without the medium window, ss_cold stopped at 20.8 us.
+  This is the committed deck.
+- **Whole runs of the committed deck, still open.** Each run ended as follows, all with every decision
+  right up to the stop:
+  - ss_cold stopped at 128.0 us and ff_hot at 120.6 us;
+  - mismatch sample 1 stopped at 59.8 us;
+  - tt reached its end: ones density 0.7520, input 0.2497 V, no decision against the summer, 1934 s
+    of one thread (2602 iterations a clock).
+  The stopped whole runs cost 6.3 to 6.7 s a clock (the machine fully loaded): about 5000 Newton
+  iterations, 7 a point, twice the 100-clock figure and twice the tt whole run (cause not
+  found). The stop is not designed out, and a whole run costs 32 minutes or more.
+  So mod_dc stays cut at 6 minutes in CI, and every mod_dc row stays pending.
