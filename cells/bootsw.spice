@@ -31,8 +31,11 @@ Xbb   bb   cd   vss  vss  sg13_lv_nmos w=4u l=0.13u
 * after turn-on and before the gate was down at turn-off, so the input node was shorted to vss through
 * Xbin and Xbb at every p1d edge (vinp -0.30 V at turn-on through the 5 kOhm leg, tt). What is left is
 * capacitive: as the gate falls, Cb gives charge through Xpg and bb follows it down (vinp -0.23 V at
-* turn-off, -0.15 V at turn-on, recovered within 1 ns, tt; private whole runs, docs/failures.md).
-* delay of ctl: two long-channel inverters (L = 0.5u, slow on purpose, a few fF of load): cd rises about 0.4 ns after ctl falls (tt)
+* turn-off, -0.15 V at turn-on, recovered within 1 ns, tt; a private 12-clock mod_dc run with every
+* node saved, docs/failures.md). Released at once at turn-on, bb dips to -0.12 V at ff_hot, and Xpgon
+* sees up to 1.37 V gate-drain there (pending: bootsw_aux_gate_stress).
+* delay of ctl: two long-channel inverters (L = 0.5u, slow on purpose, a few fF of load): cd rises
+* about 0.4 ns after ctl falls (tt)
 Xd1n  cdi  ctl  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
 Xd1p  cdi  ctl  vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u
 Xd2n  cdl  cdi  vss  vss  sg13_lv_nmos w=0.3u l=0.5u

@@ -201,6 +201,9 @@ All runs here are private `ngspice -b` runs of copies of mod_dc.sp under signoff
     within 1 ns (tt).
   - sw_ron meets every row at tt, ss_cold and ff_hot; the main switch's largest VGS is 1.19 V at
     ff_hot.
+  - Cost of the change: released at once at turn-on, bb dips to -0.12 V at ff_hot. Xpgon then sees
+    up to 1.37 V gate-drain, against 1.35 V before and the architecture's 1.32 V (a private 12-clock
+    run, every node saved). It stays pending as bootsw_aux_gate_stress.
   - With the fix, the tt stops at 20.77, 11.49 and 11.98 us were gone over 45 clocks. ss_cold with
     trtol 30 still stopped at 18.33 us.
 - **The decision guard's cost and a breakpoint-free guard.** Every breakpoint restarts ngspice at

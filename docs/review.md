@@ -25,7 +25,7 @@ run repeats; the second review's cases S1 and S2 are the two cases of that revie
 | L1 | mod_dc applied half the input | each leg moves fs_in x 0.25 V; the post script prints input_v, the input at the pins averaged over the window (row mod_dc_input, 0.2475 to 0.2525 V); tests/test_mod_dc_deck.tcl evaluates the deck's sources (+0.5 FS gives 0.25 V) and rejects a copy with the old factor (tests/cases/mod_dc_old_input_scale.patch, a deliberate test bug); sim_summary prints both inputs | deck and tests fixed (make test: deck_input_half, deck_old_scale_rejected); input_v not measured in a whole run yet (pending) | make test |
 | L2 | The summer's island; the stop at vinp | summer: bottoms to vcmo on p2d, tops to vcmx on p2, inputs while p2d is low, no p-to-n short, no CM hold; u taken from Cs1's bottom plates, not the 5 kOhm node; bootsw held off from ctl alone in the supply ramp, and (third landing) its bottom plate never grounded while the gate is up (the input was shorted to vss at each p1d edge); mod_dc prints y_cm_v (the tops' CM late in p1) | the redesign is in; the stops were located at clock-generator edges crossed by 0.5 to 1.5 ns steps (p1d's fall most often), where ngspice retries from a diverged iterate; 'vinp' is only the first unconverged node of the list. One whole tt run reached its end (second landing); with the third landing's limiters and KLU, 100 clocks ran at tt, ss_cold and ff_hot, but whole runs still stop (ss_cold 128 us, ff_hot 121 us): open, every attempt in docs/failures.md | private `ngspice -b` runs of mod_dc with signoff's corner headers, 2026-12-23 |
 | L3 | The comparator decides while the summer's switches open | the summer's input switches open at p2d's rise, long after the decision at p1's fall | in the netlist; decision_errors 1 in the one whole tt run (reltol 1e-4), 11 at reltol 1e-3: not measured in CI (pending: loop_decisions) | private whole run at tt, 2026-12-23 |
-| L4 | A run costs 16 to 18 minutes | mod_dc prints cpu_s, points_per_clock, iters_per_point, iters_per_clock from ngspice's rusage; row mod_dc_iterations (395 a clock: 5 minutes at 1.3 ms an iteration); the second integrator's input switches are transmission gates; (third landing) breakpoint-free step limiters in place of the XSPICE guard, whose breakpoints held 240 of 420 points a clock | missed: 2347 iterations a clock at tt (27 minutes; reltol 1e-4), 1029 to 1061 at reltol 1e-3, 2467 to 2569 over 100 clocks with the limiters and about 5000 over whole runs; the bench is cut at 6 minutes so CI fits; attempts in docs/failures.md | private whole runs, 2026-12-23 |
+| L4 | A run costs 16 to 18 minutes | mod_dc prints cpu_s, points_per_clock, iters_per_point, iters_per_clock from ngspice's rusage; row mod_dc_iterations (395 a clock: 5 minutes at 1.3 ms an iteration); the second integrator's input switches are transmission gates; (third landing) breakpoint-free step limiters in place of the XSPICE guard, whose breakpoints held 240 of 420 points a clock | missed: 2347 iterations a clock at tt (27 minutes; reltol 1e-4), 1029 to 1061 at reltol 1e-3, 2467 to 2569 over 100 clocks with the limiters, 2602 over the whole tt run and about 5000 in the whole runs that stopped; the bench is cut at 6 minutes so CI fits; attempts in docs/failures.md | private whole runs, 2026-12-23 |
 | L5 | Small record errors | R10's row corrected; mod_dc's time limit set from the measured cost and CI's 120 minutes (6 minutes, every mod_dc row pending) | done | docs/review.md, signoff/gridsense.toml |
 | L6 | The summer's p2 gates load both integrators | the summer's p2 path is gone (L2); ota1_dc and ota2_dc load each OTA with its next stages as gridsense_mod connects them (sc1 or sc2 with its CMFB, integ2's x1 gates and Cs2, the summer's input gates and capacitors, the wires), held in p1, and print loaded_gain_loss_db against a copy without them | no resistive path left: the loads cost ota1 at most 0.16 dB and ota2 0.12 dB (ff_hot); every gain row keeps its verdict; p1 gave the lower gain beside p2 in a trial deck (not kept), so p2's state is not in the benches | signoff sim ota1_dc and ota2_dc at tt, ss_cold, ff_hot, third landing |
 | L7 | bias_start never ran its 1 ms ramp | two bias copies on parameter-written supplies, no alter; vdd_500us_v and vdd_end_v printed, 1e6 if either is off; locked rows bias_startup_fast_ramp and bias_startup_slow_ramp | the 1 ms ramp then failed (20 to 53 us: supply sensitivity); with the bias cascoded, start_1us_us <= 0.31 us and start_1ms_us 0 at tt, ss_cold, ff_hot and 1.08 V, 125 C; without the start-up devices a 1 us ramp at ss_cold starts 10.3 us late (a private run) | signoff sim bias_start, every corner |
