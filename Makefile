@@ -4,12 +4,15 @@
 #   make test           the project's tests, the whole sign-off run, the pending list;
 #                       ends with a line 'N passed, N failed'
 #   make bench B=name C=corner   one bench at one corner, while designing
+#   make integ1-layout  the first integrator's drawn cells into build/layout (layout/integ1.mk)
 CONFIG := signoff/gridsense.toml
 FS ?= 0.5
 B ?= mod_dc
 C ?= tt
 
 .PHONY: sim test bench check-tools clean
+
+include layout/integ1.mk
 
 check-tools:
 	@tclsh scripts/check_tools.tcl

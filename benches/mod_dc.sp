@@ -41,49 +41,64 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 .save v(dout) v(vinp) v(vinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ysp) v(xdut.ysn)
 + v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.vcmx) i(Vvdd) i(Vrp) i(Vrn) i(Vip) i(Vin) v(pv) v(pt) v(pf)
 * the step is a sixteenth of the clock period, so the linearized grid holds the sampling instants
-* Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator" and "Third
-* landing"):
-* - the comparator's and the latches' nodes hold a few fF. Large implicit (Gear) steps across a
-*   decision settle the StrongARM into its metastable point or flip it (wrong decisions at 10 mV with
-*   no guard), and the charge-based step control does not see fF nodes. Bench-side step limiters
-*   hold the step where it matters, without breakpoints (a breakpoint restarts at first order with a
-*   tenth of the gap, which made the XSPICE toggling guard of the second landing cost 240 of 420 points
-*   a clock): a B source drives a windowed sine into 1 pF on a node of its own, and the truncation-
-*   error control keeps the step near 0.44/omega while the window is open. The windows follow the
-*   circuit's own nodes, read by B sources that load nothing:
-*   fine:   from the clock generator's s2 (the delay node before p1 falls) past 0.3 VDD, so that
-*           p1's fall is not crossed in one step, until 1.4 ns after p1 falls (cmp rises on it: the
-*           decision), about 18 ps a step;
-*   medium: 0.8 to 6 ns after each edge of p1 (p1d's edges, the bootstrapped switches and the second
-*           integrator's sampling gate), about 0.14 ns a step.
-* - Whole runs stopped with 'timestep too small' where a step of 0.5 to 1.5 ns met a clock-generator
-*   edge and its Newton iteration failed; no smaller step converged after it. ngspice then restarts
-*   from the failed iterate, and the kit's PSP devices (OSDI) have no voltage limiting, so the
-*   restarts do not recover; the node it names (vinp) is the first unconverged node of the list, not
-*   the place. KLU as the linear solver (this deck has no .noise) and the bootstrapped switch that no
-*   longer shorts the input at its edges ran 100 clocks at tt, ss_cold and ff_hot where the Sparse
-*   solver stopped (rshunt = 1e11 stopped too). A whole tt run ends (1934 s); whole runs at ss_cold and ff_hot
-*   still stop, after 128 and 121 us (docs/failures.md, "Third landing"): the bench is cut in CI
-*   and its rows are pending.
-* - reltol 1e-3 with chgtol 3e-14: the fF nodes keep the charge tolerance of the second landing's
-*   reltol 1e-4 with chgtol 1e-13 (reltol x chgtol = 3e-17 C), the pF nodes take 1e-3. At 1e-3 with
-*   chgtol 1e-13 x2 rose to 0.86 V at ss_cold (0.48 V at the tighter settings).
+* Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator", "Third
+* landing" and "Fourth landing"):
+* - ngspice retries a step whose Newton iteration failed from the failed iterate, and the kit's PSP
+*   devices (OSDI) take no predicted start and have no voltage limiting: one failed step is fatal
+*   ('timestep too small', sometimes with every node NaN). So no step may cross a clock-generator
+*   edge or the comparator's decision: a 0.5 ns step across p1's rise, p1d's edges or a logic
+*   wake-up in the supply ramp was enough.
+* - The comparator's and the latches' nodes hold a few fF. Large implicit (Gear) steps across a
+*   decision settle the StrongARM into its metastable point or flip it, and the charge-based step
+*   control does not see fF nodes.
+* - Bench-side step limiters hold the step where it matters, without breakpoints (a breakpoint
+*   restarts at first order with a tenth of the gap): a B source drives a windowed sine into 1 pF
+*   on a node of its own, and the truncation-error control keeps the step near 0.4/omega while the
+*   window is open. The windows follow the circuit's own nodes through B sources that load nothing:
+*   fine (4 GHz, about 25 ps): from p1 below 0.6 VDD (cmp rises: the decision) until p1 filtered
+*           by 1 ns trails p1 by 0.25 VDD, about 1.4 ns after p1 falls; and over p1d's edges, the
+*           bootstrapped switches' turn-on and turn-off (0.15 ns steps there still stopped whole
+*           runs);
+*   medium (0.5 GHz, about 0.15 ns): 0.8 to 6 ns after each edge of p1 (p1d's edges: the
+*           bootstrapped switches and the second integrator's sampling gate), and while the delay
+*           node of p1 (s2), of p2 (s5) or of p2d (s6) lies within 0.38 to 0.62 VDD, where its
+*           restoring inverter switches (p1's rise was not covered before, and stopped whole runs);
+*   ramp (50 MHz, about 1.4 ns): the supply ramp until the clock starts.
+*   The window functions are tanh and max forms with bounded slopes, zero outside their bands.
+*   With these windows ten private whole runs ended (tt, ss_cold, ff_hot, mismatch samples 1 to 7,
+*   2026-12-24), at 3062 to 3165 iterations a clock: about 40 minutes a run (docs/failures.md,
+*   "Fourth landing"), which is why signoff/gridsense.toml cuts the bench in CI.
+* - KLU as the linear solver (this deck has no .noise).
+* - reltol 1e-3 with chgtol 3e-14: the fF nodes keep the charge tolerance of reltol 1e-4 with
+*   chgtol 1e-13 (reltol x chgtol = 3e-17 C), the pF nodes take 1e-3.
 .option reltol=1e-3 chgtol=3e-14 klu
-* pre and fine window, one limiter: open from the clock generator's s2 (the delay node before p1
-* falls) past 0.3 VDD, through p1's fall, until p1 filtered by 1 ns has fallen to 0.25 VDD (1.4 ns
-* after p1's fall): about 18 ps a step
+* p1 as the windows read it, and p1 filtered by 1 ns (fine window) and by 5 ns (medium window)
 Bp1 p1c 0 V = v(xdut.p1)
 Rwf p1c wpf 1k
 Cwf wpf 0 1p
-Bwf wf 0 V = 1/(1+exp(-(v(xdut.xclk.s2)-0.3*{vdd})/(0.03*{vdd}))) * min(1, 1/(1+exp(-(v(p1c)-0.5*{vdd})/(0.03*{vdd}))) + 1/(1+exp(-(v(wpf)-v(p1c)-0.25*{vdd})/(0.03*{vdd}))))
-Blf lf 0 V = v(wf)*sin(6.2831853*4e9*time)
-Clf lf 0 1p
-* medium window: the time since p1's last edge from a 5 ns filter, open from 0.8 to 6 ns
 Rwm p1c wmf 5k
 Cwm wmf 0 1p
-Bwm wm 0 V = 1/(1+exp(-(-5n*ln(max(abs(v(p1c)-v(wmf))/{vdd},1e-12)) - 0.8n)/0.1n)) * 1/(1+exp((-5n*ln(max(abs(v(p1c)-v(wmf))/{vdd},1e-12)) - 6n)/0.3n))
-Blm lm 0 V = v(wm)*sin(6.2831853*0.5e9*time)
+* fine window
+Bwf wf 0 V = 0.5*(1+tanh((v(xdut.xclk.s2)-0.3*{vdd})/(0.06*{vdd}))) * 0.5*(1+tanh((0.6*{vdd}-v(p1c))/(0.06*{vdd})))
++ * 0.5*(1+tanh((v(wpf)-v(p1c)-0.25*{vdd})/(0.06*{vdd})))
+* ... and p1d's edges (the bootstrapped switches' turn-on and turn-off): while p1d's delay node s3
+* lies within 0.38 to 0.62 VDD and about 1 ns after (a 0.5 ns filter)
+Bw3 w3 0 V = min(1, 3*max(0,1-((v(xdut.xclk.s3)-0.5*{vdd})/(0.12*{vdd}))^2))
+Rw3 w3 w3h 500
+Cw3 w3h 0 1p
+Blf lf 0 V = min(1, v(wf) + v(w3) + max(0, 2*v(w3h)-0.2))*sin(6.2831853*4e9*time)
+Clf lf 0 1p
+* medium window: the time since p1's last edge from the 5 ns filter, open from 0.8 to 6 ns ...
+Bwm wm 0 V = 0.5*(1+tanh(((-5n*ln(max(abs(v(p1c)-v(wmf))/{vdd},1e-12))) - 0.8n)/0.2n))
++ * 0.5*(1-tanh(((-5n*ln(max(abs(v(p1c)-v(wmf))/{vdd},1e-12))) - 6n)/0.6n))
+* ... and the delay-node bands (zero outside 0.38 to 0.62 VDD)
+Bwe we 0 V = min(1, 3*(max(0,1-((v(xdut.xclk.s2)-0.5*{vdd})/(0.12*{vdd}))^2)
++ + max(0,1-((v(xdut.xclk.s5)-0.5*{vdd})/(0.12*{vdd}))^2) + max(0,1-((v(xdut.xclk.s6)-0.5*{vdd})/(0.12*{vdd}))^2)))
+Blm lm 0 V = min(1, v(wm)+v(we))*sin(6.2831853*0.5e9*time)
 Clm lm 0 1p
+* supply-ramp window, closed 20 ns before the clock starts
+Blr lr 0 V = 0.5*(1-tanh((time-{t0}+20n)/2n))*sin(6.2831853*0.05e9*time)
+Clr lr 0 1p
 .tran 30.517578125n {tstop}
 
 .control

@@ -8,10 +8,18 @@
 *   dacn = p2d AND NOT v; v changes only while p2d is low, so both DAC phases are low while it
 *   changes (break-before-make); dacpb, dacnb are the NAND outputs themselves.
 * Delay unit (DU): a slow inverter (long channel, 3 um) charging a 4u x 4u cap_cmim (24 fF),
-* then a fast inverter that restores the edge. Sized for td >= 1.5 ns at the fastest corner:
-* clkgen_timing gives td 2.3 ns at tt, 2.5 ns at ff_hot, 2.8 ns at ss_cold (the long-channel
-* delay moves little over the corners), tno 5.7 to 7.1 ns, and p1, p2 high >= 230.8 ns.
-* Output drivers (4u/2u) are sized for about 150 fF of switch gates (edge times not measured).
+* then a fast inverter that restores the edge. Sized for td >= 1.5 ns at the fastest corner.
+* clkgen_timing carries the modulator's gates on every output as kit devices (first-landing review
+* L8); its runs `signoff sim signoff/gridsense.toml clkgen_timing --corner C` of 2026-12-24 give
+* td 2.32 ns at tt, 2.78 at ss_cold, 2.46 at ff_hot (the long-channel delay moves little over the
+* corners), tno 5.63, 6.97 and 5.69 ns (5.48 to 6.77 counted on the complements), p1 and p2 high
+* >= 231.0 ns, and 3.4 uA at tt.
+* Output drivers (4u/2u) were sized for about 150 fF of switch gates (the first cut's estimate, still
+* named beside them). The same runs measure the loads they carry in the modulator (gate charge over
+* VDD plus 20 fF of wire): p2 196 fF at tt (170 at ss_cold, 225 at ff_hot), p2b 77, p2d 71, p2db 67,
+* p1 86, p1d 50, p1b 32, p1db 30, cmp 33, the DAC phases 25 to 30 fF; and every output's 10-90 %
+* edges: the slowest is p2b's rise at tt and ss_cold (0.41 and 0.52 ns) and p2's rise at ff_hot
+* (0.35 ns).
 * Every cap_cmim has its bottom plate (MINUS) on vss, its top plate (PLUS) on the delay node.
 .subckt clkgen clk v p1 p1b p1d p1db p2 p2b p2d p2db cmp dacp dacpb dacn dacnb vdd vss
 * --- input buffer: clean edges from the bench clock, true and complement

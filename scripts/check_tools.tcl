@@ -1,7 +1,7 @@
 # check_tools.tcl: every tool the project runs must be on the machine; a missing one is an error,
 # never a skip. Prints what it found and exits non-zero naming what is missing.
 set missing {}
-foreach tool {signoff ngspice tclsh} {
+foreach tool {signoff ngspice tclsh magic make} {
     if {[auto_execok $tool] eq ""} { lappend missing $tool }
 }
 if {[catch {package require math::fourier}]} { lappend missing "tcllib (math::fourier)" }
@@ -12,4 +12,4 @@ if {[llength $missing]} {
     puts stderr "check_tools: missing: [join $missing {, }]"
     exit 1
 }
-puts "check_tools: signoff, ngspice, tclsh, tcllib and the IHP SG13G2 kit are present"
+puts "check_tools: signoff, ngspice, tclsh, magic, make, tcllib and the IHP SG13G2 kit are present"

@@ -2,9 +2,13 @@
 # 1. Runs every tests/test_*.tcl; each prints one line per case, 'ok NAME' or 'not ok NAME: why'.
 #    A failing case named in tests/known_misses stays in and is counted as a listed miss (it does not
 #    fail the run); any other failing case, a crash or a script that prints no case fails.
-# 2. Runs the whole sign-off, `signoff run signoff/gridsense.toml`: SIGNOFF PASS or SIGNOFF OPEN (all
-#    that failed is on signoff/pending) passes; FAIL, ERROR, PARTIAL or no verdict fails.
-# 3. Prints signoff/pending, then the line 'N passed, N failed'.
+# 2. Builds the first integrator's layout (layout/integ1.tcl through Magic, into build/layout).
+# 3. Runs the whole sign-off of both configurations, `signoff run signoff/gridsense.toml` (the whole
+#    modulator on schematic netlists) and `signoff run signoff/integ1.toml` (the drawn first
+#    integrator: DRC, LVS, extraction, its settling row on the extracted cells): SIGNOFF PASS or
+#    SIGNOFF OPEN (all that failed is on signoff/pending) passes; FAIL, ERROR, PARTIAL or no verdict
+#    fails.
+# 4. Prints signoff/pending, then the line 'N passed, N failed'.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set passed 0
@@ -52,22 +56,38 @@ foreach script [lsort [glob -nocomplain tests/test_*.tcl]] {
 }
 
 file mkdir build
-puts "== signoff run signoff/gridsense.toml (log: build/signoff_run.log)"
-set status [catch {exec signoff run signoff/gridsense.toml >& build/signoff_run.log} err]
-set fh [open build/signoff_run.log]
-set log [read $fh]
-close $fh
-puts $log
-set lines [split [string trim $log] \n]
-set verdict [string trim [lindex $lines end]]
-# the verdict line reads 'SIGNOFF PASS NAME ...' or 'SIGNOFF OPEN NAME (not signed off): ...'
-if {[regexp {^SIGNOFF (PASS|OPEN) } "$verdict "]} {
-    incr passed
-    puts "PASS signoff_run ($verdict)"
-} else {
+puts "== layout: make -f layout/integ1.mk integ1-layout (log: build/layout.log)"
+if {[catch {exec make -f layout/integ1.mk integ1-layout >& build/layout.log} err]} {
     incr failed
-    puts "FAIL signoff_run (last line: '$verdict')"
+    puts "FAIL layout_build (see build/layout.log)"
+} else {
+    incr passed
+    puts "PASS layout_build"
 }
+
+proc signoff_run {config} {
+    global passed failed
+    set name [file rootname [file tail $config]]
+    set logfile build/signoff_run_$name.log
+    puts "== signoff run $config (log: $logfile)"
+    set status [catch {exec signoff run $config >& $logfile} err]
+    set fh [open $logfile]
+    set log [read $fh]
+    close $fh
+    puts $log
+    set lines [split [string trim $log] \n]
+    set verdict [string trim [lindex $lines end]]
+    # the verdict line reads 'SIGNOFF PASS NAME ...' or 'SIGNOFF OPEN NAME (not signed off): ...'
+    if {[regexp {^SIGNOFF (PASS|OPEN) } "$verdict "]} {
+        incr passed
+        puts "PASS signoff_run_$name ($verdict)"
+    } else {
+        incr failed
+        puts "FAIL signoff_run_$name (last line: '$verdict')"
+    }
+}
+signoff_run signoff/gridsense.toml
+signoff_run signoff/integ1.toml
 
 puts "== signoff/pending (what is not met or not built yet)"
 if {[file exists signoff/pending]} {

@@ -2,28 +2,36 @@
 # equations (architecture section 1), one per line of tests/cases/mod_dc_post.cases. The records
 # have the layout that benches/mod_dc.sp writes: a header, then time dout u x1 x2 y on a T/16 grid,
 # the clock starting at grid index 128, values taken at 7/16 T, decisions visible from 8/16 T on.
+# The summer output y is written as the post script expects it at the case's corner: the summer's
+# measured attenuation there (the post script prints it: --summer-atten CORNER) times the weights'
+# sum, so a right summer reads no error and a summer whose weights are off reads their error.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set post [file join $root benches mod_dc_post.tcl]
 set tmp [file join $root build tests mod_dc_post]
 file mkdir $tmp
 
-proc write_record {dir loop fs_in} {
+proc write_record {dir loop fs_in atten} {
     set k1 0.25; set k2 0.4; set vdd 1.2
     set u [expr {$fs_in * 0.5}]
     set x1 0.0; set x2 0.0
     set clocks 600
+    # the summer's weights (fF of an ideal 1140 fF summer): right, or off by 5 % (deliberate cases)
+    switch $loop {
+        wu5     { set w {63.0 480.0 600.0} }
+        wx1_5   { set w {60.0 456.0 600.0} }
+        wx2_5   { set w {60.0 480.0 630.0} }
+        all5    { set w {57.0 456.0 570.0} }
+        default { set w {60.0 480.0 600.0} }
+    }
+    lassign $w wu w1 w2
     for {set n 0} {$n < $clocks} {incr n} {
         switch $loop {
             x2dead { set x2 0.0 }
         }
-        set y [expr {$u + 8 * $x1 + 10 * $x2}]
-        set v [expr {$y > 0 ? 1 : 0}]
-        if {$loop eq "sumx2dead"} {
-            set ys [expr {(60.0 * $u + 480.0 * $x1) / 1140.0}]
-            set v [expr {$ys > 0 ? 1 : 0}]
-        } else {
-            set ys [expr {(60.0 * $u + 480.0 * $x1 + 600.0 * $x2) / 1140.0}]
-        }
+        if {$loop eq "sumx2dead"} { set w2 0.0 }
+        # the loop decides on the summer as it is (its sign is the ideal y's for right weights)
+        set ys [expr {$atten * ($wu * $u + $w1 * $x1 + $w2 * $x2) / 1140.0}]
+        set v [expr {$ys > 0 ? 1 : 0}]
         if {$loop eq "flipped" && $n % 50 == 0 && abs($ys) > 0.03} { set v [expr {1 - $v}] }
         set per($n) [list $x1 $x2 $ys $v]
         set x1next [expr {$x1 + $k1 * ($u - 0.5 * (2 * $v - 1))}]
@@ -69,11 +77,26 @@ foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
     set name [lindex $line 0]; set loop [lindex $line 1]; set fs_in [lindex $line 2]
-    set checks [lrange $line 3 end]
+    set corner [lindex $line 3]
+    set checks [lrange $line 4 end]
     set dir [file join $tmp $name]
     file mkdir $dir
-    write_record $dir $loop $fs_in
-    set status [catch {exec tclsh $post $dir 2>@1} out]
+    # the attenuation the post script takes at this corner; '-' gives no corner (and a = 1)
+    set atten 1.0
+    if {$corner ne "-"} {
+        if {[catch {exec tclsh $post --summer-atten $corner} probe] || ![regexp {^summer_atten = (\S+)$} $probe -> atten]} {
+            puts "not ok mod_dc_post_$name: no attenuation for corner $corner: $probe"
+            continue
+        }
+    }
+    write_record $dir $loop $fs_in $atten
+    # the env's corner (signoff's) is not used here: the case's corner is the second argument
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    if {$corner eq "-"} {
+        set status [catch {exec tclsh $post $dir 2>@1} out]
+    } else {
+        set status [catch {exec tclsh $post $dir $corner 2>@1} out]
+    }
     if {$checks eq "error"} {
         if {$status != 0} { puts "ok mod_dc_post_$name" } else { puts "not ok mod_dc_post_$name: exited 0 on a short record" }
         continue

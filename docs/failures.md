@@ -244,3 +244,110 @@ All runs here are private `ngspice -b` runs of copies of mod_dc.sp under signoff
   iterations, 7 a point, twice the 100-clock figure and twice the tt whole run (cause not
   found). The stop is not designed out, and a whole run costs 32 minutes or more.
   So mod_dc stays cut at 6 minutes in CI, and every mod_dc row stays pending.
+
+## Fourth landing: ota1's settling at ss_cold, the whole runs' step control, the L8 benches
+Runs here are `signoff sim signoff/gridsense.toml BENCH --corner C` (2026-12-24) unless a line says
+'private' (an `ngspice -b` copy of a deck under signoff's corner header, with only the named part
+changed).
+- **integ1_settling 216.5 ns at ss_cold, first put down to ota1's slew current.** Cause, found by
+  probing the boosters' gates in a private copy of the ss_cold integ1_step deck: at the transfer's
+  input jump the pair is fully steered. The top sources carried exactly half the tail's current, so
+  the steered side's NMOS cascode cut off; and the off input device's gate-bulk capacitance (bulk on
+  the tail, most of its 11 pF in weak inversion) charged the fold node through the on device, up to
+  0.55 V. The booster drove its gate to 0 V and recovered at 1.7 uA into 0.3 pF, about 120 ns, with
+  a 0.08 V overshoot in x1 (the same mechanism gave ota1_ring's 1.21 mV). Fix: top sources 9 units
+  against the tail's 7 a side (sinks 34 fingers, PMOS cascodes 21), and the pair's bulk on vdd.
+  Result: settle_ns 122.5 (tt), 149.5 (ss_cold), 105.5 (ff_hot); ring_mv 0.20, 0.20, 0.27; ota1 156.5 uA
+  at tt (limit 160). Attempts: tops 9 units alone 197.0 ns; bulk alone 202.0 ns (private); tops 10
+  units 161.6 ns but 165.4 uA at tt; tail 13 with tops 9.5 units 160.2 uA at tt. The slew current
+  stays 21.5 uA a side at ss_cold against the architecture's 30 uA (architecture section 3): 30 uA
+  would take about 20 tail units, about 200 uA at tt against the 160 uA budget; the settling row is
+  met without it.
+- **ota1_swing_lowv_hot fell to 55.2 dB (ff devices, 1.08 V, 125 C; 57.1 before the fix above).**
+  Cause: the top PMOS source and cascode need more than the 0.39 V left above the output there, and
+  the 9-unit top sources lower the output resistance. Attempts (private ota1 DC decks and signoff sim
+  ota1_dc): vbp2's diode at 1.3u and 1.6u, 56.3 and 56.5 dB, but the gain at zero output fell from 67
+  to 62 dB; NMOS cascodes 25u and 30u, 55.45 and 55.47 dB (the PMOS side is the limit: at +0.3 V out,
+  0.28 V across the top source and 0.11 V across the cascode); every PMOS unit 1.5x wider with the
+  diode at 1.5u, 61.3 dB (65.4 with ss devices), but cmfb moved by -87 to -339 mV from cmref and at
+  ss_cold the DC solution fell into a second state (booster off, gp at vdd, outputs at 0.07 V).
+  Open (pending), with the second state as an item of its own.
+- **Layout (layout/integ1.tcl), failures met while drawing bootsw, sc1 and ota1** (checks:
+  `signoff run signoff/integ1.toml --only lock,drc,lvs,pex`):
+  - Generated devices came out empty (ota1's LVS found 0 devices; no Activ or GatPoly in the GDS).
+    Cause: a helper procedure named `units` replaced Magic's own command, which the kit's generators
+    call. Fix: renamed.
+  - Four Metal1 spacing errors on bootsw's 0.3 um devices. Cause: the strip's Metal1 drop reached
+    past the strip's top, 0.14 um from the gate bar. Fix: the drop ends at the strip's middle.
+  - rppd not seen as a device by LVS. Cause: Magic writes no EXTBlock (111/0) over rppd (signoff
+    notes, IHP traps). Fix: layout/extblock.py adds it to the GDS after Magic writes it.
+  - 182 LU.a and 87 LU.b (latch-up) errors in ota1's rows, up to 330 um long with taps only at the
+    ends. Fix: a tap column every few units (at most 30 um apart), placed symmetrically.
+  - p/n parasitic imbalance in the first extraction: outp-sumn 125 fF in sc1, fn-fp 321 fF and gn
+    149 fF against gp 41 fF in ota1. Cause: the tracks' order and every track running from the
+    cell's left edge. Fix: mirrored track orders, tracks only as long as their connections, the
+    boosters' loads side by side; sc1's wiring fell from 2432 to 1243 fF, bootsw's from 176 to 124 fF.
+  - The extracted first integrator stops integ1_step at ss_cold ('timestep too small' at the first
+    clock edge, at vrn#branch). It still stops with only ota1 extracted, and with the junction areas
+    or the coupling capacitors removed; with ota1's 420 single-finger devices merged back per net (as
+    the schematic's ng does) it passes that edge (private runs). Open (pending): drawing the arrays
+    from 2-finger devices, or bench-side step control at the clock edges as in mod_dc.
+- **The third landing's record of the stopped whole runs was wrong.** It said they cost about 5000
+  iterations and 6.3 to 6.7 s a clock, twice the tt run. Counted again from their run.log (iterations
+  over the clocks reached, not over 577): 2634 to 2737 iterations and 3.4 to 3.5 s a clock, the same
+  as the tt whole run's 2602 and 3.3 s. There was no second cost to explain.
+- **Why a failed step is fatal.** After a failed Newton iteration ngspice cuts the step by 8 and
+  starts again from the failed iterate; the kit's PSP devices (OSDI) read that iterate as their start
+  (they take no predicted start, as the built-in models do) and have no voltage limiting. A retry
+  from a wild iterate fails again down to the smallest step. With `set ngdebug`, some stops show every
+  node NaN ('non-convergence, node vinp is nan'), others none (a stop at 0.28 us in the supply ramp,
+  a 2-second reproduction, where 30 ns steps met the logic waking up). A test deck showed that
+  ngspice's B-source exp does not overflow (it returned 1e-99 at an argument of -27000), so the
+  limiters' sigmoids were not the NaN's source; which device gives it was not found. Any small change
+  to the deck moves every later step, so a single stop that a change removes proves nothing: a
+  change was judged only over whole runs.
+- **Where the whole runs stopped with the third landing's windows.** ss_cold at 128.0 us (26.3 ns
+  after clk's rise) and ff_hot at 120.6 us (19.5 ns): p1's rise, which no window covered; with the
+  same windows in tanh form, ss_cold at 16.6 us and mismatch sample 1 at 28.3 us, both at p1's rise
+  too. With a 0.15 ns band window added over the delay nodes of p1, p2 and p2d (s2, s5, s6) and the
+  ramp covered, four of five whole runs (tt, ff_hot, mismatch samples 1 and 2; a trial ota1 then)
+  still stopped, at p1d's edges (the bootstrapped switches' turn-on and turn-off), with 0.15 to 0.2 ns
+  steps there.
+- **Fix: every clock-generator edge inside a window, p1d's at the fine step.** mod_dc's windows: fine
+  (4 GHz, about 25 ps) from p1's fall until 1.4 ns after it (the decision) and while p1d's delay node
+  s3 lies within 0.38 to 0.62 VDD plus about 1 ns; medium (0.5 GHz, about 0.15 ns) 0.8 to 6 ns after
+  each p1 edge and while s2, s5 or s6 lies within 0.38 to 0.62 VDD; 50 MHz through the supply ramp.
+  The windows are zero outside their bands (a tanh window's tail of 2e-4 had held the step at 0.6 ns
+  through every quiet phase). Result: ten private whole runs with the committed cells (tt, ss_cold, ff_hot and mismatch
+  samples 1 to 7; the first five with a copy of the deck whose window lines were not yet split
+  across continuation lines) all ended: ones density 0.7500 at the three corners and 0.7480 to 0.7520
+  over the samples, no decision against the summer, x1 and x2 equation errors at most 0.0017 and
+  0.0350, y against the summer's measured attenuation at most 0.0071, summing-node CM at most
+  13.7 mV from vcmx, power 0.243 mW at tt. Cost: 3062 to 3165 iterations, 653 to 663 points a clock,
+  about 40 minutes a run with five to eight runs on the machine. The rows stay pending: 33 such runs do not fit CI.
+- **ss_cold's loop states depended on the step control before ota1's settling fix.** With the old
+  ota1 (integ1_settling 216.5 ns), 100-clock runs at ss_cold gave x2 peaks of 0.33 to 1.05 V and y up
+  to 0.7 V depending on the windows, where tt and ff_hot agreed within 10 %. With the fixed ota1 the
+  whole ss_cold run's x2 peak is 0.081 V (tt 0.101, ff_hot 0.115). The slow first integrator, not the
+  simulator, had put the loop into large states.
+- **comp_timing decided under a 1 ns step (first-landing review L8).** Symptom: decision_ns 1.521 ns
+  at ss_cold. Cause: the comparator's regeneration is invisible to the charge-based step control.
+  Fix: a windowed-sine step limiter 5 to 23 ns after clk's fall and 12 to 36 ns after its rise:
+  1.602 ns (1.603 with a 4 GHz limiter, so the figure no longer depends on the step).
+- **clkgen_timing carried guessed loads (L8).** Symptom: 150 fF on every phase (and the review's 0.55
+  to 0.6 pF for p2). Fix: kit-device copies of every gate on each phase at its node's DC level: p2
+  196 fF at tt (170 ss_cold, 225 ff_hot), p1 86 fF. Checked against the whole circuit (mod_dc cut to
+  14 clocks with a 4 GHz limiter after each clk edge, private runs at tt and ss_cold): the slowest
+  edge agrees (p2b's rise, 0.419 against 0.410 ns at tt, 0.527 against 0.519 ns at ss_cold); p1's and
+  p2's own edges are slower in the bench (p2's rise at ss_cold 0.471 ns against 0.340 ns).
+- **The summer equation counted the attenuation as error (L8).** Symptom: a right summer read 0.0556
+  against the ideal (60 u + 480 x1 + 600 x2)/1140, and a 10 % weight error would have passed the 0.15
+  row. Cause: the comparator's inputs and the wire on the tops (about 67 fF a top plate, worked out
+  from a) lower the summer's gain to a = 0.944 (tt), 0.950 (ss_cold), 0.938 (ff_hot), measured by
+  benches/summer_gain.sp; its weights are 7.999 and 9.999 against 8 and 10. Fix: y against a times
+  the ideal, with a 0.015 limit; the whole runs read at most 0.0038, single 5 % weight errors at +0.5
+  FS at least 0.0196 (tests/test_mod_dc_post.tcl).
+- **The planted fault 'one delay unit dropped from the non-overlap path' is not caught.** tno was
+  still 3.108 ns at ff_hot (row: at least 3 ns): the path has about one delay unit of margin. The
+  planted fault is branch 2's delay-unit slow inverters at minimum length instead (tno 1.656 ns at
+  ss_cold, 0.681 ns at ff_hot), tests/cases/faults/clkgen_short_delay_units.patch.

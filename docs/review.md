@@ -5,29 +5,72 @@ review of the first landing (L1 to L8), the test
 or run that answers it, its result, and the run that made the figure. "signoff run" is
 `signoff run signoff/gridsense.toml` (make test); "signoff sim B C" is
 `signoff sim signoff/gridsense.toml B --corner C`. The figures below are from `signoff sim` runs of
-each bench at tt, ss_cold and ff_hot on 2026-12-23 (first cut, schematic netlists), which the sign-off
-run repeats; the second review's cases S1 and S2 are the two cases of that review.
+each bench at tt, ss_cold and ff_hot on 2026-12-23 and 2026-12-24 (schematic netlists unless a row
+says extracted), which the sign-off run repeats, and from private whole runs of mod_dc where a row
+says so; the second review's cases S1 and S2 are the two cases of that review.
 
 | # | Finding | Test or run | Result | Run |
 |---|---|---|---|---|
-| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | missed at ss_cold: settle_ns 216.3 with the cascoded bias (225.1 in the first landing); least 119.6 (ff_hot); fcl_mhz >= 15.8 at every corner (pending: integ1_settling) | CI run of 83c1e68 (signoff run, 2026-12-23) |
+| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | met on the schematic: settle_ns 122.5 (tt), 149.5 (ss_cold), 105.5 (ff_hot) with the fourth landing's ota1 (top sources 9 units against the tail's 7 a side, input pair's bulk on vdd: the steered side's cascode no longer cuts off; 216.5 before); fcl_mhz >= 15.75; on the drawn, extracted first integrator 143.1 ns at tt, while the ss_cold run stops at the first clock edge (pending: integ1_settling_extracted) | signoff sim integ1_step and ota1_loop, every corner, fourth landing; signoff sim signoff/integ1.toml integ1_step --corner tt |
 | R2 | Summing-node switch cuts off in the jump | `sw_ron`: p2 top-plate transmission gate over 0 to 0.7 V (row sw_p2_top_plate, max 1.5 kOhm); `integ1_step` at ss_cold | met: 1097.5 ohm at ss_cold (max over 0 to 0.7 V; tt 266.6, ff_hot 195.2); integ1_step at ss_cold as R1 | signoff sim, every corner |
 | R3 | Phase margin only in p2 | `ota1_loop` runs p1 (hold) and p2 (transfer) with their loads, prints each margin; rows ota1_phase_margin (locked, the lower), ota1_pm_hold, ota1_pm_transfer | met: pm_p1_deg 70.9 to 76.2, pm_p2_deg 71.7 to 76.9 (lowest at ff_hot); booster loops 60.6 deg (ota1) and 72.2 deg (ota2) at ff_hot | signoff sim, every corner |
 | R4 | No DC operating point in the loop bench | `ota1_loop`: bench-side 1 GOhm paths to vcmx and an ideal CM loop through 1 GOhm; prints out_cm_v and sum_cm_v; `integ1_step` starts from 0 V with a supply ramp and 32 clocks, prints out_cm_v and sum_cm_v before the step | ota1_loop and integ1_step find an operating point at every corner; integ1_step before the step: out_cm_v 0.548 (ss_cold), 0.701 (ff_hot), sum_cm_v 0.264 and 0.350 | signoff sim, every corner |
 | R5 | Bias spread | `bias_start` at every corner: ib1, ib2, start-up after 1 us and 1 ms ramps (locked rows bias_startup_fast_ramp, bias_startup_slow_ramp; bias_current) | met: start-up <= 0.309 us after a 1 us ramp (ss_cold) and 0 after a 1 ms ramp (the first landing's 1 ms figure came from a run that repeated the 1 us ramp, L7); ib1 4.52 / 3.08 / 7.23 uA (tt / ss_cold / ff_hot) with the cascoded bias; bias 21.3 uA at tt. Without its start-up devices the cascoded bias starts 10.3 us late after a 1 us ramp at ss_cold (a private run), so the row sees the start-up device | CI run of 83c1e68; ib1 from signoff sim bias_start, every corner |
 | R6 | Comparator latch polarity | `comp` is a StrongARM into inverters and a NAND latch (both inputs high hold); `comp_timing`: decision at 1 mV, v held through the reset, dout margin to clk's rise (rows comp_decision, comp_holds, comp_dout_margin) | met: decision 0.56 to 1.57 ns (ss_cold worst), v held 1, dout margin >= 228.3 ns, v valid 12.1 ns before the DAC phase | signoff sim, every corner |
-| R7 | Summing nodes "reset in p1" | sc1 resets only the Cs top plates; `mod_dc` prints ota1's summing-node CM minus vcmx (row summing_node_cm) | not measured: mod_dc gives no figure yet (pending); integ1_step shows the summing nodes 0.26 to 0.35 V before the step | signoff sim, every corner |
+| R7 | Summing nodes "reset in p1" | sc1 resets only the Cs top plates; `mod_dc` prints ota1's summing-node CM minus vcmx (row summing_node_cm) | within the row in ten whole runs: 7.2 mV (tt), 3.9 (ss_cold), 13.7 (ff_hot), 6.9 to 7.3 (mismatch samples 1 to 7) against +-30 mV; not measured in CI (pending) | private whole runs of mod_dc, fourth landing |
 | R8 | SNDR band counts the window's DC leakage | not built yet: scripts/sndr.tcl and its tests (pending: sndr_script) | open | - |
-| R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model's largest x1 and x2 for the sine and 0.9 FS are not built yet (pending: model) | ota2 gain at +-0.45 V 66.6 dB at ss_cold (met); x1/x2 peaks not measured (mod_dc, pending) | signoff sim, every corner |
-| R10 | Missing complements and references | clkgen exports every complement (dacpb, dacnb among them), ota exports cmref; `clkgen_timing` (rows clk_nonoverlap, clk_nonoverlap_complements, clk_delay, clk_dac_break_before_make). The summer's p-to-n short of the plan is gone: first-landing review L2 corrected it (bottom plates to vcmo, top plates to vcmx in p2) | met: tno 5.7 to 7.1 ns, td 2.3 to 2.8 ns, p1 and p2 high >= 230.8 ns, DAC phases break before make; the bench still loads each phase with 150 fF, not the modulator's 0.25 to 0.6 pF (L8, open) | signoff sim, every corner (first landing) |
+| R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model's largest x1 and x2 for the sine and 0.9 FS are not built yet (pending: model) | ota2 gain at +-0.45 V 65.4 dB at ss_cold (met); at +0.5 FS x2 peaks at 0.081 to 0.139 V differential in ten whole runs (tt, ss_cold, ff_hot, mismatch samples 1 to 7; x1 0.137 to 0.204 V in the first five); the model's cases open | signoff sim ota2_dc, every corner; private whole runs of mod_dc, fourth landing |
+| R10 | Missing complements and references | clkgen exports every complement (dacpb, dacnb among them), ota exports cmref; `clkgen_timing` (rows clk_nonoverlap, clk_nonoverlap_complements, clk_delay, clk_dac_break_before_make), with the modulator's gate loads on each phase since L8. The summer's p-to-n short of the plan is gone: first-landing review L2 corrected it (bottom plates to vcmo, top plates to vcmx in p2) | met: tno 5.63 to 6.97 ns, complements 5.48 to 6.77 ns, td 2.32 to 2.78 ns, p1 and p2 high >= 230.97 ns, DAC phases break before make (251.97 ns gap) | signoff sim clkgen_timing, every corner, fourth landing |
 | S1 | No transistor-level check would notice a dead second integrator (second review, case 1) | `mod_dc` samples u, x1, x2, y and v every clock and checks them against the loop equations (rows loop_x1_equation, loop_x2_equation, loop_summer_equation); tests/test_mod_dc_post.tcl shows that a first-order loop (x2 dead) still gives 0.75 but an x2 error of 1.0 | held for the plan (a first-order loop gives exactly 0.75 at +0.5 FS: shown by tests/test_mod_dc_post.tcl, x2dead_half); the rows exist, mod_dc gives no figure yet (pending) | signoff run; make test |
 | S2 | OTA headroom never checked at 1.08 V and 125 C (second review, case 2) | rows ota1_swing_lowv_hot, ota2_swing_lowv_hot, bias_start_lowv_hot at ss and ff devices, 1.08 V, 125 C; mod_dc at that point is not run yet (pending) | held: ota1's gain at +-0.3 V falls to 57.0 dB with ff devices at 1.08 V, 125 C (63.7 with ss); ota2 48.9 dB (met); bias starts (met); mod_dc there not run (pending) | signoff sim, every corner |
 | L1 | mod_dc applied half the input | each leg moves fs_in x 0.25 V; the post script prints input_v, the input at the pins averaged over the window (row mod_dc_input, 0.2475 to 0.2525 V); tests/test_mod_dc_deck.tcl evaluates the deck's sources (+0.5 FS gives 0.25 V) and rejects a copy with the old factor (tests/cases/mod_dc_old_input_scale.patch, a deliberate test bug); sim_summary prints both inputs | deck and tests fixed (make test: deck_input_half, deck_old_scale_rejected); input_v not measured in a whole run yet (pending) | make test |
-| L2 | The summer's island; the stop at vinp | summer: bottoms to vcmo on p2d, tops to vcmx on p2, inputs while p2d is low, no p-to-n short, no CM hold; u taken from Cs1's bottom plates, not the 5 kOhm node; bootsw held off from ctl alone in the supply ramp, and (third landing) its bottom plate never grounded while the gate is up (the input was shorted to vss at each p1d edge); mod_dc prints y_cm_v (the tops' CM late in p1) | the redesign is in; the stops were located at clock-generator edges crossed by 0.5 to 1.5 ns steps (p1d's fall most often), where ngspice retries from a diverged iterate; 'vinp' is only the first unconverged node of the list. One whole tt run reached its end (second landing); with the third landing's limiters and KLU, 100 clocks ran at tt, ss_cold and ff_hot, but whole runs still stop (ss_cold 128 us, ff_hot 121 us): open, every attempt in docs/failures.md | private `ngspice -b` runs of mod_dc with signoff's corner headers, 2026-12-23 |
-| L3 | The comparator decides while the summer's switches open | the summer's input switches open at p2d's rise, long after the decision at p1's fall | in the netlist; decision_errors 1 in the one whole tt run (reltol 1e-4), 11 at reltol 1e-3: not measured in CI (pending: loop_decisions) | private whole run at tt, 2026-12-23 |
-| L4 | A run costs 16 to 18 minutes | mod_dc prints cpu_s, points_per_clock, iters_per_point, iters_per_clock from ngspice's rusage; row mod_dc_iterations (395 a clock: 5 minutes at 1.3 ms an iteration); the second integrator's input switches are transmission gates; (third landing) breakpoint-free step limiters in place of the XSPICE guard, whose breakpoints held 240 of 420 points a clock | missed: 2347 iterations a clock at tt (27 minutes; reltol 1e-4), 1029 to 1061 at reltol 1e-3, 2467 to 2569 over 100 clocks with the limiters, 2602 over the whole tt run and about 5000 in the whole runs that stopped; the bench is cut at 6 minutes so CI fits; attempts in docs/failures.md | private whole runs, 2026-12-23 |
+| L2 | The summer's island; the stop at vinp | summer: bottoms to vcmo on p2d, tops to vcmx on p2, inputs while p2d is low, no p-to-n short, no CM hold; u taken from Cs1's bottom plates; bootsw held off from ctl alone in the supply ramp and its bottom plate never grounded while the gate is up (third landing); (fourth landing) mod_dc's step windows keep every step from crossing a clock-generator edge: fine over the decision and p1d's edges, medium over p1's, p2's and p2d's delay nodes and after each p1 edge, and through the supply ramp | designed out in ten whole runs: tt, ss_cold, ff_hot and mismatch samples 1 to 7 all reached their end (ones density 0.7480 to 0.7520) (the third landing's stopped at p1's rise, which no window covered, and with 0.15 ns steps over p1d's edges four of five still stopped); each failed step is fatal because ngspice restarts the PSP devices from the failed iterate (docs/failures.md, "Fourth landing") | private `ngspice -b` whole runs of mod_dc with signoff's corner headers, fourth landing |
+| L3 | The comparator decides while the summer's switches open | the summer's input switches open at p2d's rise, long after the decision at p1's fall | 0 decisions against the summer (beyond +-30 mV) in each of the ten whole runs; not measured in CI (pending: loop_decisions) | private whole runs of mod_dc, fourth landing |
+| L4 | A run costs 16 to 18 minutes | mod_dc prints cpu_s, points_per_clock, iters_per_point, iters_per_clock from ngspice's rusage; row mod_dc_iterations (395 a clock: 5 minutes at 1.3 ms an iteration); the second integrator's input switches are transmission gates; breakpoint-free step limiters in place of the XSPICE guard (third landing) | missed after the recorded attempts (docs/failures.md: "mod_dc's cost", "Third landing", "Fourth landing"): the runs that end cost 3062 to 3165 iterations and 653 to 663 points a clock, about 40 minutes each on a loaded machine; the cheaper settings stopped or decided wrong. 33 runs cannot fit CI's 120 minutes on 8 cores, so the bench is cut at 6 minutes and every mod_dc row is pending. (The third landing's 'about 5000 in the runs that stopped' was a miscount: 2634 to 2737.) | private whole runs, fourth landing |
 | L5 | Small record errors | R10's row corrected; mod_dc's time limit set from the measured cost and CI's 120 minutes (6 minutes, every mod_dc row pending) | done | docs/review.md, signoff/gridsense.toml |
 | L6 | The summer's p2 gates load both integrators | the summer's p2 path is gone (L2); ota1_dc and ota2_dc load each OTA with its next stages as gridsense_mod connects them (sc1 or sc2 with its CMFB, integ2's x1 gates and Cs2, the summer's input gates and capacitors, the wires), held in p1, and print loaded_gain_loss_db against a copy without them | no resistive path left: the loads cost ota1 at most 0.16 dB and ota2 0.12 dB (ff_hot); every gain row keeps its verdict; p1 gave the lower gain beside p2 in a trial deck (not kept), so p2's state is not in the benches | signoff sim ota1_dc and ota2_dc at tt, ss_cold, ff_hot, third landing |
 | L7 | bias_start never ran its 1 ms ramp | two bias copies on parameter-written supplies, no alter; vdd_500us_v and vdd_end_v printed, 1e6 if either is off; locked rows bias_startup_fast_ramp and bias_startup_slow_ramp | the 1 ms ramp then failed (20 to 53 us: supply sensitivity); with the bias cascoded, start_1us_us <= 0.31 us and start_1ms_us 0 at tt, ss_cold, ff_hot and 1.08 V, 125 C; without the start-up devices a 1 us ramp at ss_cold starts 10.3 us late (a private run) | signoff sim bias_start, every corner |
-| L8 | Bench loads differ from the circuit's | not answered in this landing (clkgen_timing, comp_timing, comp_offset, loop_summer_equation) | open (the next issue) | - |
+| L8 | Bench loads differ from the circuit's | `clkgen_timing` carries kit-device copies of every gate on each phase (p2 170 to 225 fF, p1 86 fF; the review's 0.55 to 0.6 pF was about three times high) and prints each edge; `comp_timing` counts the kick at reset (kickback_reset_mv) and steps finely over the decision and reset; `comp_offset` decides under a fine step; `summer_gain` measures the summer's attenuation and weights with the comparator's load, and loop_summer_equation compares y with that attenuation (max 0.015) | met: slowest edge 0.52 ns (p2b, ss_cold), within 10 % of the whole circuit's; kickback 3.67 to 3.80 mV (reset part 2.39 to 2.42); comparator sigma 5.91 mV at tt; summer a = 0.944 / 0.950 / 0.938, weights 7.999 and 9.999; y against a at most 0.0071 in the ten whole runs, a 5 % weight error reads at least 0.0196 (tests). comp_offset_budget misses at ff_hot, 3 sigma 33.2 mV (pending: comp_offset_ff_hot) | signoff sim clkgen_timing, comp_timing, comp_offset, summer_gain, every corner, fourth landing; make test |
+
+## Issue 6: crossings, planted faults, the drawn first integrator
+
+**Crossings (issue 6 item 10)**, once, outside CI, each block's shortest bench in four cases:
+(A) ss_cold as it is (ss, 1.08 V, -40 C, wcs passives); (B) ff devices at 1.08 V, 125 C, bcs passives,
+with vcm, vrefp, vrefn following the supply; (C) ss devices with bcs resistors and capacitors, 1.08 V,
+-40 C; (D) ff devices with wcs resistors and capacitors, 1.32 V, 125 C. A and B are `signoff sim
+signoff/gridsense.toml BENCH --corner ss_cold` and `--corner ff_hot --at vdd=1.08 --at temp=125` (with
+the parameters the deck reads); C and D are the decks signoff wrote for ss_cold and ff_hot with the
+kit's res and cap .lib lines changed, run by `ngspice -b` with signoff's start-up file. The commands:
+`tclsh scripts/crossings.tcl /tmp/h8 ota1_dc ota2_dc integ1_step sw_ron comp_timing clkgen_timing
+bias_start` (2026-12-24, fourth landing's cells; helper-run, one ngspice at a time, about 45 minutes).
+
+| Block (bench) | A | B | C | D | Verdict |
+|---|---|---|---|---|---|
+| ota1 (ota1_dc): gain, gain at +-0.3 V, ring | 78.1 dB, 76.0 dB, 0.20 mV | 66.9 dB, **55.2 dB**, 0.24 mV | 77.2, 74.3 dB, 0.20 mV | 70.1, 69.0 dB, 0.27 mV | B misses ota1_swing_lowv_hot and ota1_gain_swing there (pending) |
+| ota2 (ota2_dc): gain, gain at +-0.45 V, booster margin | 71.9 dB, 65.4 dB, 78.8 deg | 56.2, 48.8 dB, 72.7 deg | 71.2, 62.8 dB, 73.1 deg | 57.3, 56.3 dB, 74.9 deg | met; ring2_mv about 0.01 mV at ff devices, now as_printed |
+| sc1/integ1 (integ1_step): settle_ns | 149.5 | 109.5 | 117.4 | 129.1 | met |
+| switches (sw_ron): p2 top plate, boot flatness, boot settling, boot VGS | 1097.6 ohm, 5.96 %, 104.7 ns, 1.011 V | 271.3, 12.77 %, 109.3 ns, 0.991 V | 1097.6, 6.24 %, 104.9 ns, 0.993 V | 195.2, 9.06 %, 107.1 ns, 1.215 V | met (D raises the main switch's stress: 1.215 V against 1.189 at ff_hot) |
+| comp (comp_timing): decision, dout margin, kickback | 1.602 ns, 228.4 ns, 3.80 mV | 0.796, 230.9 ns, 3.53 mV | 1.598, 229.9 ns, 3.81 mV | 0.554, 232.7 ns, 3.67 mV | met |
+| clkgen (clkgen_timing): tno, td, phase width | 6.97, 2.78, 231.0 ns | 7.00, 2.97, 231.5 ns | 6.34, 2.49, 232.3 ns | 6.22, 2.71, 232.9 ns | met |
+| bias (bias_start): start-up 1 us / 1 ms ramp, ib1 | 0.309 / 0 us, 3.08 uA | 0 / 0 us, 7.13 uA | 0.301 / 0 us, 3.85 uA | 0 / 0 us, 5.82 uA | met |
+
+Every run converged, with sane operating points. Kept from the crossings: the project's low-supply hot
+rows now set vcm (and vrefp, vrefn where the deck reads them) with the supply; the passive crossings
+met every row and stay in this table, not as corners (a corner would apply to every row, mod_dc too).
+
+**Planted faults.** Issue 6 item 11: `tests/cases/faults/clkgen_short_delay_units.patch` (branch 2's
+delay-unit slow inverters at minimum length), aimed at clk_nonoverlap (tno 1.656 ns at ss_cold, 0.681
+at ff_hot in runs of a patched copy); the suggested fault, one delay unit dropped, was not caught (tno
+3.108 ns at ff_hot against 3 ns) and is recorded in docs/failures.md. Item 14:
+`tests/cases/faults/integ1_mim_missing_topvia.patch` (a MIM top plate's TopVia1 left out in
+layout/integ1.tcl), caught by lvs:bootsw (`signoff run signoff/integ1.toml --only faults`, helper run).
+
+**The drawn first integrator (items 12 to 15).** layout/integ1.tcl draws bootsw, sc1 and ota1 from the
+kit's generators: ota1's input pair ABBA/BAAB in two rows with dummies, the sinks in palindromic rows on
+one centroid, the cascodes and sources interdigitated; Cs1 and Ci1 as 1 pF units in a 7 x 6 common-centroid
+array with a ring of 22 dummies. `signoff run signoff/integ1.toml --only lock,drc,lvs,pex`: zero DRC
+errors, LVS match for all three (bootsw 21 devices, sc1 50, ota1 27), extracted wiring 124.1, 1243.5
+and 4671.6 fF. integ1_settling_extracted: 143.1 ns at tt (`signoff sim signoff/integ1.toml integ1_step
+--corner tt`); at ss_cold the extracted run stops at the first clock edge (pending). gridsense.toml still
+judges these cells on their schematics (pending: gridsense_extracted_leaves).
 
