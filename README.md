@@ -45,7 +45,7 @@ ten private whole runs of the committed deck at tt, ss_cold, ff_hot and mismatch
 | First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.1 deg | ff_hot | met on the schematic |
 | Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 74.8 deg | ff_hot | met on the schematic |
 | First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 149.5 ns | ss_cold | met on the schematic |
-| The same, drawn and extracted (signoff/integ1.toml) | <= 200 ns | 143.1 ns at tt | tt | ss_cold stops at the first clock edge (pending) |
+| The same, drawn and extracted (signoff/integ1.toml) | <= 200 ns | 143.1 ns at tt | tt | ss_cold and ff_hot stop at the first clock edge; bias and clkgen not drawn (pending) |
 | Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.31 / 0 us | ss_cold | met |
 | In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.5 uVrms | ff_hot | met on the schematic |
 | Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported (10.9 mV at ff_hot) |

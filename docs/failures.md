@@ -287,8 +287,8 @@ changed).
     149 fF against gp 41 fF in ota1. Cause: the tracks' order and every track running from the
     cell's left edge. Fix: mirrored track orders, tracks only as long as their connections, the
     boosters' loads side by side; sc1's wiring fell from 2432 to 1243 fF, bootsw's from 176 to 124 fF.
-  - The extracted first integrator stops integ1_step at ss_cold ('timestep too small' at the first
-    clock edge, at vrn#branch). It still stops with only ota1 extracted, and with the junction areas
+  - The extracted first integrator stops integ1_step at ss_cold and ff_hot ('timestep too small' at
+    the first clock edge, at vrn#branch; tt passes, 143.1 ns; clean-clone CI run of 05295b7). It still stops with only ota1 extracted, and with the junction areas
     or the coupling capacitors removed; with ota1's 420 single-finger devices merged back per net (as
     the schematic's ng does) it passes that edge (private runs). Open (pending): drawing the arrays
     from 2-finger devices, or bench-side step control at the clock edges as in mod_dc.

@@ -11,7 +11,7 @@ says so; the second review's cases S1 and S2 are the two cases of that review.
 
 | # | Finding | Test or run | Result | Run |
 |---|---|---|---|---|
-| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | met on the schematic: settle_ns 122.5 (tt), 149.5 (ss_cold), 105.5 (ff_hot) with the fourth landing's ota1 (top sources 9 units against the tail's 7 a side, input pair's bulk on vdd: the steered side's cascode no longer cuts off; 216.5 before); fcl_mhz >= 15.75; on the drawn, extracted first integrator 143.1 ns at tt, while the ss_cold run stops at the first clock edge (pending: integ1_settling_extracted) | signoff sim integ1_step and ota1_loop, every corner, fourth landing; signoff sim signoff/integ1.toml integ1_step --corner tt |
+| R1 | Settling budget does not close | `integ1_step` at every corner, largest step after 32 ordinary clocks, charge-counted; slew and linear parts printed beside settle_ns (rows integ1_settling, ota1_closed_loop_bw) | met on the schematic: settle_ns 122.5 (tt), 149.5 (ss_cold), 105.5 (ff_hot) with the fourth landing's ota1 (top sources 9 units against the tail's 7 a side, input pair's bulk on vdd: the steered side's cascode no longer cuts off; 216.5 before); fcl_mhz >= 15.75; on the drawn, extracted first integrator 143.1 ns at tt, while the ss_cold and ff_hot runs stop at the first clock edge (pending: integ1_settling_extracted) | signoff sim integ1_step and ota1_loop, every corner, fourth landing; signoff sim signoff/integ1.toml integ1_step --corner tt |
 | R2 | Summing-node switch cuts off in the jump | `sw_ron`: p2 top-plate transmission gate over 0 to 0.7 V (row sw_p2_top_plate, max 1.5 kOhm); `integ1_step` at ss_cold | met: 1097.5 ohm at ss_cold (max over 0 to 0.7 V; tt 266.6, ff_hot 195.2); integ1_step at ss_cold as R1 | signoff sim, every corner |
 | R3 | Phase margin only in p2 | `ota1_loop` runs p1 (hold) and p2 (transfer) with their loads, prints each margin; rows ota1_phase_margin (locked, the lower), ota1_pm_hold, ota1_pm_transfer | met: pm_p1_deg 70.9 to 76.2, pm_p2_deg 71.7 to 76.9 (lowest at ff_hot); booster loops 60.6 deg (ota1) and 72.2 deg (ota2) at ff_hot | signoff sim, every corner |
 | R4 | No DC operating point in the loop bench | `ota1_loop`: bench-side 1 GOhm paths to vcmx and an ideal CM loop through 1 GOhm; prints out_cm_v and sum_cm_v; `integ1_step` starts from 0 V with a supply ramp and 32 clocks, prints out_cm_v and sum_cm_v before the step | ota1_loop and integ1_step find an operating point at every corner; integ1_step before the step: out_cm_v 0.548 (ss_cold), 0.701 (ff_hot), sum_cm_v 0.264 and 0.350 | signoff sim, every corner |
@@ -71,6 +71,8 @@ one centroid, the cascodes and sources interdigitated; Cs1 and Ci1 as 1 pF units
 array with a ring of 22 dummies. `signoff run signoff/integ1.toml --only lock,drc,lvs,pex`: zero DRC
 errors, LVS match for all three (bootsw 21 devices, sc1 50, ota1 27), extracted wiring 124.1, 1243.5
 and 4671.6 fF. integ1_settling_extracted: 143.1 ns at tt (`signoff sim signoff/integ1.toml integ1_step
---corner tt`); at ss_cold the extracted run stops at the first clock edge (pending). gridsense.toml still
+--corner tt`, and the clean-clone CI run of 05295b7); at ss_cold and ff_hot the extracted run stops at the
+first clock edge, and the row counts as held on the schematic while bias and clkgen have no layout
+(pending). gridsense.toml still
 judges these cells on their schematics (pending: gridsense_extracted_leaves).
 
