@@ -30,3 +30,17 @@ test: check-tools
 
 clean:
 	rm -rf build
+
+# The decimator (rtl/sinc3.sv), each bench through signoff at its one corner, built under build/:
+#   make sinc3        the self-checking bench in Verilator (sinc3_tb)
+#   make sinc3-reset  the reset test in Icarus (sinc3_reset)
+#   make sinc3-flow   the kit's OpenROAD flow and the routed block's timing (flow), about 2 minutes
+.PHONY: sinc3 sinc3-reset sinc3-flow
+sinc3:
+	signoff sim $(CONFIG) sinc3_tb --corner tt
+
+sinc3-reset:
+	signoff sim $(CONFIG) sinc3_reset --corner tt
+
+sinc3-flow:
+	signoff sim $(CONFIG) flow --corner tt
