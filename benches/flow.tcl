@@ -3,8 +3,10 @@
 # source tree). Then times the final database with one library corner loaded at a time (slow:
 # 1.08 V, 125 C; fast: 1.32 V, -40 C), 5 % derate, with the flow's extracted parasitics (flow/sta.tcl).
 # Prints: drc_violations (the detailed router's final count), setup_slack_ns and hold_slack_ns (the
-# worst of the two corners), area_um2 (standard-cell area, fill excluded), and per corner figures.
-# Exits non-zero when the flow or a timing run fails, or a report or figure is missing or unparsed.
+# worst of the two corners), cell_area_um2 (standard cells, fill excluded), die_width_um and
+# die_height_um (the block's outline), flow_minutes, and the slacks of each corner.
+# Exits non-zero when a tool is missing, the flow or a timing run fails, a report or figure is
+# missing or unparsed, a wired driver has no parasitics, or a constraint check is not clean.
 # Usage: tclsh benches/flow.tcl (from the project's root; SIGNOFF_DIR, else build/flow).
 proc fail {msg} { puts stderr "flow.tcl: $msg"; exit 1 }
 proc slurp {f} {
@@ -63,14 +65,14 @@ dict for {corner lib} $libs {
         fail "timing at $corner failed ($err), see $log"
     }
     set t [slurp $log]
-    foreach name {setup_slack_ns hold_slack_ns unconstrained_endpoints area_um2} {
-        if {![regexp -line "^$corner $name = (\\S+)\\s*$" $t -> v] || ![string is double -strict $v]} {
+    foreach name {setup_slack_ns hold_slack_ns unannotated_drivers cell_area_um2 die_width_um die_height_um} {
+        if {![regexp -line "^$corner $name = (-?\\d+(?:\\.\\d+)?)\\s*$" $t -> v]} {
             fail "no $name at $corner in $log"
         }
         set fig($corner,$name) $v
     }
-    if {$fig($corner,unconstrained_endpoints) != 0} {
-        fail "$fig($corner,unconstrained_endpoints) unconstrained endpoints at $corner, see $log"
+    if {$fig($corner,unannotated_drivers) != 0} {
+        fail "$fig($corner,unannotated_drivers) wired drivers without parasitics at $corner, see $log"
     }
     lappend setup $fig($corner,setup_slack_ns)
     lappend hold $fig($corner,hold_slack_ns)
@@ -80,5 +82,7 @@ dict for {corner lib} $libs {
 puts "drc_violations = $drc"
 puts "setup_slack_ns = [tcl::mathfunc::min {*}$setup]"
 puts "hold_slack_ns = [tcl::mathfunc::min {*}$hold]"
-puts "area_um2 = $fig(slow,area_um2)"
+puts "cell_area_um2 = $fig(slow,cell_area_um2)"
+puts "die_width_um = $fig(slow,die_width_um)"
+puts "die_height_um = $fig(slow,die_height_um)"
 puts "flow_minutes = [format %.1f $minutes]"

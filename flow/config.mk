@@ -7,7 +7,8 @@ export VERILOG_FILES   = $(SINC3_ROOT)/rtl/sinc3.sv
 export SDC_FILE        = $(SINC3_ROOT)/flow/sinc3.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# about 1,900 um2 of cells: a small core, rows filled to 40 %
+# 12,865 um2 of cells after synthesis, 46 % of it the 120 flip-flops (synth_stat of the flow bench's
+# run, `signoff sim signoff/gridsense.toml flow --corner tt`); rows filled to 40 % before repair
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
@@ -15,15 +16,16 @@ export PLACE_DENSITY    = 0.60
 export CORNERS          = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Liberty's fanout limit of 8 binds the clock tree too (sign-off notes, closing)
+# Liberty's fanout limit of 8 binds the clock tree too (signoff's help, "closing": ihp-sg13g2)
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid and a lighter layer adjustment: routing in a third of the time
+# tracks on the cells' grid and a lighter layer adjustment, as signoff's help ("closing": ihp-sg13g2)
+# found: routing in a third of the time
 export MAKE_TRACKS   = $(SINC3_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(SINC3_ROOT)/flow/fastroute.tcl
 
-# fill without decap cells (sign-off notes, "closing": ihp-sg13g2)
+# fill without decap cells (signoff's help, "closing": ihp-sg13g2)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # 2.048 MHz leaves hundreds of ns of setup slack: map for area, not speed

@@ -18,7 +18,8 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports din]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports din]
 
 # rst_n is asynchronous by design: the block's two-stage synchroniser takes it, so no delay from
-# the port bears on a register's timing.
+# the port bears on a register's timing. Its input delay is stated only so that every port has one.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
 

@@ -14,6 +14,9 @@
 //   dc        for every density k/32, k = 0 .. 32 (both ends): the first-order delta-sigma stream
 //             of k/32 from three initial states, a random 32-periodic pattern of k ones, and (k =
 //             0, 32) the constants; settled words against the DC word 65536 k/32 - 32768
+//             (unsaturated: at k = 32 the block's +32767 is 1 LSB below it, and every 32-periodic
+//             stream of k/32 gives the DC word exactly, so dc_gain_error_lsb is 1 from that
+//             saturation alone in `signoff sim signoff/gridsense.toml sinc3_tb --corner tt`)
 //   dc_sd     first-order delta-sigma streams of DC values off the 1/32 grid (bit-exact only: such
 //             a stream has no exact DC word)
 //   null      0/1 patterns of period 2, 4, 8, 16 and 32 (tones at multiples of 64 kHz): square
@@ -34,7 +37,8 @@ module automatic sinc3_tb;
     localparam int LAT = 3;             // newest sample in a word: 3 samples before the loading edge
     localparam real HALF = 244.141;     // 2.048 MHz (488.28 ns), rounded to the ps
 
-    logic clk = 1'b0;
+    logic clk;
+    initial clk = 1'b0;
     logic rst_n = 1'b1;
     logic din = 1'b0;
     logic [15:0] word;
@@ -172,8 +176,7 @@ module automatic sinc3_tb;
         return rng;
     endfunction
     function automatic bit rbit();
-        int unsigned r = rnd();
-        return r[0];
+        return (rnd() & 32'd1) != 32'd0;
     endfunction
 
     function automatic void start_case(string name, int kind, int dcw);
@@ -245,7 +248,7 @@ module automatic sinc3_tb;
             // a random pattern of k ones in 32, repeated
             foreach (pat[i]) pat[i] = (i < k);
             for (int i = 31; i > 0; i--) begin
-                int j = rnd() % (i + 1);
+                logic [4:0] j = 5'(rnd() % (i + 1));   // i <= 31
                 bit t = pat[i];
                 pat[i] = pat[j];
                 pat[j] = t;
