@@ -13,11 +13,11 @@
 //
 // Arithmetic
 //   H(z) = ((1 - z^-32) / (1 - z^-1))^3: three integrators at the clock rate, then three combs
-//   (differential delay 1 at the decimated rate) at one clock in 32. All registers are 16 bits
-//   wide and wrap around: the true sum S of the 0/1 stream weighted by the 94-tap impulse
-//   response lies in 0 .. 32^3 = 32768, which 16 unsigned bits hold, so the wrapped result is
-//   exact. word = 2 S - 32768, with S = 32768 (all ones) saturated to +32767; word's lowest bit
-//   is therefore 0 except at +32767.
+//   (differential delay 1 at the decimated rate) at one clock in 32. The integrators, the combs'
+//   delays and word are 16 bits wide, and the arithmetic wraps around: the true sum S of the 0/1
+//   stream weighted by the 94-tap impulse response lies in 0 .. 32^3 = 32768, which 16 unsigned
+//   bits hold, so the wrapped result is exact. word = 2 S - 32768, with S = 32768 (all ones)
+//   saturated to +32767; word's lowest bit is therefore 0 except at +32767.
 //
 // Timing and latency
 //   Reset clears the synchroniser, the integrators, the combs' delays, the phase counter, word
