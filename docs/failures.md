@@ -351,3 +351,13 @@ changed).
   still 3.108 ns at ff_hot (row: at least 3 ns): the path has about one delay unit of margin. The
   planted fault is branch 2's delay-unit slow inverters at minimum length instead (tno 1.656 ns at
   ss_cold, 0.681 ns at ff_hot), tests/cases/faults/clkgen_short_delay_units.patch.
+
+## Issue 7: the SNDR script and its tests
+
+- **Test noise from Tcl's rand().** The first cut of tests/test_sndr.tcl drew its Gaussian noise from
+  Tcl's `srand`/`rand` with seeds 1 to 8. The eight records' SNDR figures moved together: Tcl's
+  generator is a linear congruential one, and the streams from small seeds are multiples of each
+  other, so the eight records were not independent and the mean over seeds did not shrink the spread.
+  Fix: the test draws from splitmix64 (64-bit integer arithmetic in Tcl, one stream a seed) through
+  Box-Muller; the eight seeds then gave 70.40, 70.23, 70.31, 69.45, 70.14, 69.38, 70.72 and 69.37 dB
+  for a 70 dB record, mean 70.00 (`tclsh tests/test_sndr.tcl known`, 2026-12-24).
