@@ -15,7 +15,8 @@
 #                    g_x1 x1 + g_x2 x2, no constant), each as g x 1140 / a: 60, 480 and 600 fF for a
 #                    right summer. At a DC input u is constant, so y_fit_w_u also takes any offset of y.
 #   x1_peak_v, x2_peak_v  the largest |x1| and |x2| in the window (differential)
-#   cpu_s, points_per_clock, iters_per_point, iters_per_clock  the run's cost from ngspice's rusage in run.log
+#   cpu_s, points_per_clock, iters_per_point, iters_per_clock, rejected_share  the run's cost from
+#                    ngspice's rusage in run.log (rejected_share: rejected over all points tried)
 #                    (first-landing review L4: a whole run within 5 minutes of one thread)
 #   decision_errors  clocks where v disagrees with the sign of the summer output while that output
 #                    is beyond +-30 mV (about 5 sigma of the comparator's offset): a comparator that
@@ -79,6 +80,7 @@ while {[gets $fh line] >= 0} {
         points {^Accepted timepoints = ([0-9]+)}
         tpoints {^Transient timepoints = ([0-9]+)}
         iters {^Transient iterations = ([0-9]+)}
+        rejected {^Rejected timepoints = ([0-9]+)}
     } {
         if {[regexp $pattern $line -> value]} { set use($key) $value }
     }
@@ -89,7 +91,7 @@ if {$vdd eq ""} { fail "run.log has no line vdd_v" }
 set tneed [expr {(8 + $first + $count + 1) * 488.28125e-3}]
 if {![info exists tend]} { fail "run.log has no line tran_end_us" }
 if {$tend < $tneed - 1e-3} { fail "the transient stopped at $tend us, before the window's end at $tneed us" }
-foreach key {cpu points tpoints iters} {
+foreach key {cpu points tpoints iters rejected} {
     if {![info exists use($key)]} { fail "run.log has no rusage line for $key" }
 }
 
@@ -197,3 +199,5 @@ puts [format "cpu_s = %.1f" $use(cpu)]
 puts [format "points_per_clock = %.1f" [expr {double($use(points)) / $clocks}]]
 puts [format "iters_per_point = %.2f" [expr {double($use(iters)) / max(1, $use(tpoints))}]]
 puts [format "iters_per_clock = %.1f" [expr {double($use(iters)) / $clocks}]]
+# rejected_share: rejected over all time points tried (ngspice counts both in Transient timepoints)
+puts [format "rejected_share = %.3f" [expr {double($use(rejected)) / max(1, $use(tpoints))}]]

@@ -1,6 +1,6 @@
 # sndr.tcl: SNDR and in-band tones of a modulator record (product code; architecture section 5)
 #
-#   tclsh scripts/sndr.tcl ?-real? ?-n N? ?-fs HZ? ?-band HZ? ?-bin K | -idle? FILE
+#   tclsh scripts/sndr.tcl ?-real? ?-n N? ?-fs HZ? ?-band HZ? ?-bin K | -idle? ?-spectrum OUT? FILE
 #
 # FILE holds one sample a line (blank lines and lines starting with # are skipped). By default each
 # sample is a decision, 0 or 1, mapped to -1 and +1; with -real each is a real number in full-scale
@@ -25,6 +25,8 @@
 # With -idle there is no signal: every bin from 4 to kb is noise and tones, and no sndr_db is printed.
 # Prints name = value lines: n, first_bin, band_bin, signal_bin, signal_dbfs, noise_dbfs, sndr_db,
 # tone_dbfs, tone_bin (the centre of the largest tone), dc_dbfs (bins 0 .. 3, for information).
+# With -spectrum OUT it also writes P[k] of every bin k from 0 to N/2 - 1 to OUT, "k dBFS" a line, after a
+# comment line that names N and fs (for the datasheet's spectrum plot).
 
 package require math::fourier
 
@@ -34,7 +36,7 @@ proc sndr_fail {msg} { puts stderr "sndr.tcl: $msg"; exit 1 }
 proc dbfs {v} { expr {$v > 0 ? 10.0*log10($v/0.5) : -999.0} }
 
 proc sndr_usage {} {
-    sndr_fail "usage: tclsh scripts/sndr.tcl ?-real? ?-n N? ?-fs HZ? ?-band HZ? ?-bin K | -idle? FILE"
+    sndr_fail "usage: tclsh scripts/sndr.tcl ?-real? ?-n N? ?-fs HZ? ?-band HZ? ?-bin K | -idle? ?-spectrum OUT? FILE"
 }
 
 # read the record: a list of samples in -1 .. +1 units
@@ -86,6 +88,7 @@ proc sndr_analyse {x n fs band bin idle} {
         lassign [lindex $X $k] re im
         lappend p [expr {2.0*($re*$re + $im*$im)/($n*$sw2)}]
     }
+    set ::sndr_p $p
     set k0 4
     set kb [expr {int(floor(double($band)*$n/$fs))}]
     if {$kb > $half - 4} { sndr_fail "the band ($band Hz) reaches past fs/2 less the window's bins" }
@@ -155,6 +158,7 @@ set fs 2048000.0
 set band 8000.0
 set bin ""
 set file ""
+set spectrum ""
 set args $argv
 while {[llength $args]} {
     set args [lassign $args a]
@@ -165,6 +169,7 @@ while {[llength $args]} {
         -fs   { set args [lassign $args fs] }
         -band { set args [lassign $args band] }
         -bin  { set args [lassign $args bin] }
+        -spectrum { set args [lassign $args spectrum] }
         default {
             if {[string index $a 0] eq "-" || $file ne ""} { sndr_usage }
             set file $a
@@ -177,7 +182,18 @@ if {![string is double -strict $fs] || $fs <= 0} { sndr_fail "-fs must be a posi
 if {![string is double -strict $band] || $band <= 0} { sndr_fail "-band must be a positive frequency: '$band'" }
 if {$bin ne "" && (![string is integer -strict $bin] || $idle)} { sndr_fail "-bin takes a whole bin number and excludes -idle" }
 
+if {[string index $spectrum 0] eq "-"} { sndr_usage }
 set r [sndr_analyse [sndr_read $file $real] $n $fs $band $bin $idle]
+if {$spectrum ne ""} {
+    if {[catch {open $spectrum w} fh]} { sndr_fail "cannot write $spectrum: $fh" }
+    puts $fh "# bin dBFS: one-sided power of each bin, N = $n, fs = $fs Hz (scripts/sndr.tcl of $file)"
+    set k 0
+    foreach v $::sndr_p {
+        puts $fh [format "%d %.3f" $k [dbfs $v]]
+        incr k
+    }
+    close $fh
+}
 dict for {k v} $r {
     if {[string is integer -strict $v]} { puts "$k = $v" } else { puts [format "%s = %.4f" $k $v] }
 }
