@@ -3,7 +3,8 @@
 # source tree). Then times the final database with one library corner loaded at a time (slow:
 # 1.08 V, 125 C; fast: 1.32 V, -40 C), 5 % derate, with the flow's extracted parasitics (flow/sta.tcl).
 # Prints: drc_violations (the detailed router's final count), setup_slack_ns and hold_slack_ns (the
-# worst of the two corners), cell_area_um2 (standard cells, fill excluded), die_width_um and
+# worst of the two corners), area_um2 (the standard cells' area, fill excluded: the architecture's
+# bench table names it so), die_width_um and
 # die_height_um (the block's outline), flow_minutes, and the slacks of each corner.
 # Exits non-zero when a tool is missing, the flow or a timing run fails, a report or figure is
 # missing or unparsed, a wired driver has no parasitics, or a constraint check is not clean.
@@ -82,7 +83,7 @@ dict for {corner lib} $libs {
 puts "drc_violations = $drc"
 puts "setup_slack_ns = [tcl::mathfunc::min {*}$setup]"
 puts "hold_slack_ns = [tcl::mathfunc::min {*}$hold]"
-puts "cell_area_um2 = $fig(slow,cell_area_um2)"
+puts "area_um2 = $fig(slow,cell_area_um2)"
 puts "die_width_um = $fig(slow,die_width_um)"
 puts "die_height_um = $fig(slow,die_height_um)"
 puts "flow_minutes = [format %.1f $minutes]"

@@ -361,3 +361,20 @@ changed).
   Fix: the test draws from splitmix64 (64-bit integer arithmetic in Tcl, one stream a seed) through
   Box-Muller; the eight seeds then gave 70.40, 70.23, 70.31, 69.45, 70.14, 69.38, 70.72 and 69.37 dB
   for a 70 dB record, mean 70.00 (`tclsh tests/test_sndr.tcl known`, 2026-12-24).
+
+## Issue 7: the sinc3 and its flow
+
+- **Timing that could pass on nothing.** The first flow/sta.tcl took an `inf` slack (no path timed)
+  for a number, so a run that timed no path would have met both slack rows. Fix: `check_setup` must
+  be clean, every wired driver must have parasitics, and both slacks must be finite, or the bench fails.
+- **rst_n without an input delay.** `check_setup` reported the unconstrained input. Fix: flow/sinc3.sdc
+  gives it an input delay of 0; it stays a false path (it is synchronised in the block).
+- **Area estimate.** flow/config.mk's first comment said about 1,900 um2 of cells; synthesis gives
+  12,865 um2 (120 flip-flops at about 49 um2 each, 46 % of it) and the routed block 14,248.5 um2
+  (`signoff sim signoff/gridsense.toml flow --corner tt`, 2026-12-24). Fix: the comment gives the
+  synthesis figure and its run.
+- **Faults check cost.** `signoff run --only faults` runs the rows clean first, mod_dc's whole runs
+  among them, so the three sinc3 faults could not be checked alone that way; each patch was also
+  applied to a copy of the tree and its bench run with `signoff sim` (sinc3_comb_every_clock: nulls
+  63487 LSB; sinc3_word_not_reset: unknown_outputs 1808; sinc3_no_saturation was caught by signoff's
+  faults check: decimator_dc_gain 65536 LSB).
