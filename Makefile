@@ -18,9 +18,7 @@ check-tools:
 	@tclsh scripts/check_tools.tcl
 
 sim: check-tools
-	@mkdir -p build
-	signoff sim $(CONFIG) mod_dc --corner tt --samples 0 --at fs_in=$(FS) | tee build/sim.log
-	@tclsh scripts/sim_summary.tcl build/sim.log $(FS)
+	@tclsh scripts/sim_run.tcl $(FS)
 
 bench: check-tools
 	signoff sim $(CONFIG) $(B) --corner $(C) --samples 0

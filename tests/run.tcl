@@ -26,9 +26,15 @@ if {[file exists tests/known_misses]} {
     close $fh
 }
 
+# each step's duration, for the log (issue 12 item 4: the whole within CI's 120 minutes)
+proc took {t0} { format "%.1f min" [expr {([clock milliseconds] - $t0) / 60000.0}] }
+set tall [clock milliseconds]
+
 foreach script [lsort [glob -nocomplain tests/test_*.tcl]] {
     set cases 0
+    set tstart [clock milliseconds]
     set status [catch {exec tclsh $script 2>@1} out]
+    puts "== $script ([took $tstart])"
     foreach line [split $out \n] {
         if {[regexp {^ok (\S+)} $line -> name]} {
             incr cases; incr passed
@@ -70,7 +76,9 @@ proc signoff_run {config} {
     set name [file rootname [file tail $config]]
     set logfile build/signoff_run_$name.log
     puts "== signoff run $config (log: $logfile)"
+    set tstart [clock milliseconds]
     set status [catch {exec signoff run $config >& $logfile} err]
+    puts "== signoff run $config took [took $tstart]"
     set fh [open $logfile]
     set log [read $fh]
     close $fh
@@ -99,5 +107,6 @@ if {[file exists signoff/pending]} {
     puts "FAIL signoff/pending is missing"
 }
 if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
+puts "== all steps: [took $tall]"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

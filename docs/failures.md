@@ -378,3 +378,50 @@ changed).
   applied to a copy of the tree and its bench run with `signoff sim` (sinc3_comb_every_clock: nulls
   63487 LSB; sinc3_word_not_reset: unknown_outputs 1808; sinc3_no_saturation was caught by signoff's
   faults check: decimator_dc_gain 65536 LSB).
+
+## Issue 12: a whole run in 10 minutes (rounds of 2026-12-24)
+
+Runs of the committed deck benches/mod_dc.sp or a variant, `ngspice -b` on a deck built as signoff
+builds it (the corner's .lib lines, .temp, the corner's parameters, every cell of cells/, the deck),
+one thread each, up to eleven processes on the 8 cores (so the seconds below are loaded; iterations
+are not). Where a round changed the cells: "TG" = integ1's two bootstrapped switches replaced by
+long-channel transmission gates (NMOS 12u/0.5u, PMOS 12u/0.3u, two fingers each, on p1d and p1db;
+the architecture's section 2 allows one shown to settle at ss_cold); "Cin" = 250 fF cap_cmim from
+each input leg to vss; "Rg" = the gates driven through rppd (about 5 and 8 kOhm) for slow edges.
+
+- **Cost, 16 clocks after the ramp, tt, +0.5 FS.** Committed deck and cells: 72407 iterations,
+  24251 points, 26.8 % rejected (3017 iterations a clock with the ramp). TG: 71821 iterations (the
+  windows set the count) in 8 % less time (36 fewer devices). No fine or medium window (ramp window
+  kept): 34220 iterations, 21 % rejected (1426 a clock); the same with `itl4=50`: identical counts, so
+  no point there failed Newton's iteration limit. Points of that run, per clock: 223, most of them in
+  the 2 ns after each clk edge and 20 to 27 ns and 252 to 270 ns into the clock (the clock
+  generator's chains, the decision).
+- **Round 1 (no windows; TG and Cin; five whole runs):** every run stopped with 'timestep too small'
+  at vinp: ss_cold -0.5 FS at 60.1 us, -0.25 at 60.6 us, +0.1 at 5.6 us, tt +0.5 at 81.6 us, ff_hot
+  +0.5 at 66.9 us; each 19 to 27 ns after clk's rise (p1 and p1d rising: the input switch turns on) or
+  12 ns after its fall (p1d falling).
+- **Short runs at the first stop (ss_cold, +0.1 FS, 16 clocks, no windows, TG and Cin):** as it is,
+  stopped at 5.63 us; with `rshunt=1e9`, `cshunt=1e-15` or both, each ended (31344 to 32143
+  iterations, 1306 to 1339 a clock).
+- **Round 2 (the fine window at 1 GHz without its tail, after M1; TG and Cin; six whole runs at the
+  five DC inputs at ss_cold, tt and ff_hot):** stopped by hand at 19.6 to 20.5 us (about 32 clocks)
+  to free the cores for round 3; none had stopped by then.
+- **Round 3 (no windows, `cshunt=1e-15`; TG and Cin):** ff_hot +0.5 FS stopped at 36.6 us, ss_cold
+  -0.25 at 79.6 us, +0.1 at 108.9 us, +0.25 at 116.2 us (each 20 to 28 ns after clk's rise), again at
+  vinp. The same with bootsw (two runs) stopped by hand.
+- **Short runs of cost (tt, 12 clocks, TG and Cin, cshunt):** no windows 25116 iterations; clk as a
+  smooth tanh source in place of the PULSE (no breakpoints): stopped at 5.11 us, so the PULSE's
+  breakpoints at clk's edges were holding the step small there; `method=trap`: 15235 iterations (760
+  a clock with the ramp), 123.5 points a clock.
+- **Round 4 (trap, no windows, cshunt; TG and Cin; three whole runs):** ss_cold -0.5 FS stopped at
+  28.6 us, tt +0.5 at 64.0 us, ff_hot +0.5 at 162.9 us.
+- **Round 5 (Rg added to TG and Cin; trap at the five inputs and tt, ff_hot; gear with cshunt at three
+  of them):** trap at ss_cold -0.5 FS stopped at 4.91 us, in clock 2. Every node saved there: the last
+  twelve accepted steps were 1.3 to 2.8 ns long while p2d fell, p1's chain fired and the summer's
+  switches turned, so trapezoidal integration's error estimate let the step stay coarse across the
+  clock generator's edges. Gear with cshunt at -0.25 FS stopped at 12.7 us. The rest stopped by hand.
+
+So far: without a bench-side limiter no variant ends everywhere, whatever the input switch (bootsw
+or a transmission gate, with or without an input capacitor or slow gate edges); the stop always
+names the input node vinp, at the input switch's edges or the clock chain's. The committed deck's
+windows stay; the cells are unchanged (no variant earned its change over whole runs).
