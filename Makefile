@@ -5,12 +5,16 @@
 #                       ends with a line 'N passed, N failed'
 #   make bench B=name C=corner   one bench at one corner, while designing
 #   make integ1-layout  the first integrator's drawn cells into build/layout (layout/integ1.mk)
+#   make plots          the datasheet's plots, docs/plots/ota1_loop.png and integ1_settling.png, from
+#                       ota1_loop at tt and integ1_step at tt and ss_cold (runs in build/plots; about
+#                       10 minutes of one thread); the PNGs are committed with their generator,
+#                       scripts/datasheet_plots.tcl (its header: the density and spectrum plots)
 CONFIG := signoff/gridsense.toml
 FS ?= 0.5
 B ?= mod_dc
 C ?= tt
 
-.PHONY: sim test bench check-tools clean
+.PHONY: sim test bench plots check-tools clean
 
 include layout/integ1.mk
 
@@ -27,6 +31,9 @@ bench: check-tools
 
 test: check-tools
 	@tclsh tests/run.tcl
+
+plots: check-tools
+	tclsh scripts/datasheet_plots.tcl
 
 clean:
 	rm -rf build

@@ -113,5 +113,10 @@ echo "t10_ns = $&t10_ns"
 echo "linear_ns = $&linear_ns"
 echo "out_cm_v = $&out_cm_v"
 echo "sum_cm_v = $&sum_cm_v"
+* the datasheet's settling plot (scripts/datasheet_plots.tcl) reads integ1_step_vod.dat in the run's
+* folder: time and Vod over the whole run
+set wr_singlescale
+set wr_vecnames
+wrdata integ1_step_vod.dat vod
 .endc
 .end

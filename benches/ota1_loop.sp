@@ -157,6 +157,11 @@ echo "ugb_mhz = $&fu2m"
 echo "ugb_p1_mhz = $&fu1m"
 echo "fcl_mhz = $&fclm"
 echo "cl_gain_lf = $&h0"
+* the datasheet's loop-gain plot (scripts/datasheet_plots.tcl) reads ota1_loop_t.dat in the run's folder:
+* frequency, then |T| and its phase in degrees for p2 (transfer) and p1 (hold)
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_t.dat m2 ph2 m1 ph1
 * ---- runs 4 and 5: booster loops (p side) of copies 1 and 2, current injection ----
 alter @vbpp2[acmag] = 0
 alter @vbpn2[acmag] = 0
