@@ -6,7 +6,9 @@ ota1_dc: ota1 open-loop DC transfer, real bias cell, bench-side ideal CM loop, i
 * SC-CMFB at DC (the clamp keeps the sweep from a false state with the sinks driven far below ground).
 * The differential input vid is swept around the operating point; the gain is d(vod)/d(vid).
 * Prints: dc_gain_db (gain where vod = 0), gain_0p3_db (the lower of the gains at vod = +0.3 V and
-* -0.3 V), out_cm_v, vcmx_v, vcmo_v, idd_ua (ota1's own supply current, its ib diode included),
+* -0.3 V), swing_pos_v, swing_neg_v (the differential output where the incremental gain
+* has fallen 6 dB below its value at vod = 0, above and below it) and swing_v (the smaller of the two
+* magnitudes: the linear range that the real-number model clips at), out_cm_v, vcmx_v, vcmo_v, idd_ua (ota1's own supply current, its ib diode included),
 * cmfb_cmref_mv (cmfb - cmref where the CM loop holds vcmo: the CM error the SC-CMFB leaves),
 * offset_mv (input offset: vid where vod = 0; with --samples it shows the mismatch),
 * ib1_ua (the bias cell's current out of ib1), idd_bias_ua; ring_mv, ring_dm_mv, ring_step_v, ring_gp_min_v and
@@ -182,6 +184,19 @@ end
 let g3db = 20*log10(g3)
 echo "dc_gain_db = $&gdb"
 echo "gain_0p3_db = $&g3db"
+* linear output range (the model's clipping level): where the incremental gain has fallen 6 dB below
+* its value at vod = 0, on each side; g rises through the half level only below the peak and falls
+* through it only above, so the last rise and the first fall are the crossings nearest the centre
+let ghalf = g0/2
+meas dc swp find vod when g=$&ghalf fall=1
+meas dc swn find vod when g=$&ghalf rise=last
+let swmin = swp
+if -swn < swp
+  let swmin = -swn
+end
+echo "swing_pos_v = $&swp"
+echo "swing_neg_v = $&swn"
+echo "swing_v = $&swmin"
 let vod2 = v(outp2) - v(outn2)
 let g2 = deriv(vod2)
 meas dc g02 find g2 when vod2=0
