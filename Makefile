@@ -4,13 +4,15 @@
 #   make test           the project's tests, the whole sign-off run, the pending list;
 #                       ends with a line 'N passed, N failed'
 #   make bench B=name C=corner   one bench at one corner, while designing
+#   make model C=corner the real-number model at one corner (default tt): its block runs, then
+#                       sndr_db, idle_tone_dbfs and the integrators' peaks (benches/model.tcl)
 #   make integ1-layout  the first integrator's drawn cells into build/layout (layout/integ1.mk)
 CONFIG := signoff/gridsense.toml
 FS ?= 0.5
 B ?= mod_dc
 C ?= tt
 
-.PHONY: sim test bench check-tools clean
+.PHONY: sim test bench model check-tools clean
 
 include layout/integ1.mk
 
@@ -24,6 +26,9 @@ sim: check-tools
 
 bench: check-tools
 	signoff sim $(CONFIG) $(B) --corner $(C) --samples 0
+
+model: check-tools
+	signoff sim $(CONFIG) model --corner $(C) --samples 0
 
 test: check-tools
 	@tclsh tests/run.tcl

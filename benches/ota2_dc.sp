@@ -6,9 +6,9 @@ ota2_dc: ota2 open-loop DC transfer, real bias cell, bench-side ideal CM loop, i
 * SC-CMFB at DC (the clamp keeps the sweep from a false state with the sinks driven far below ground).
 * The differential input vid is swept around the operating point; the gain is d(vod)/d(vid).
 * Prints: dc_gain_db (gain where vod = 0), gain_0p45_db (the lower of the gains at vod = +0.45 V and
-* -0.45 V), swing_pos_v, swing_neg_v (the differential output where the incremental gain
-* has fallen 6 dB below its value at vod = 0, above and below it) and swing_v (the smaller of the two
-* magnitudes: the linear range that the real-number model clips at), out_cm_v, vcmx_v, vcmo_v, idd_ua (ota2's own supply current, its ib diode included),
+* -0.45 V), swing_pos_v, swing_neg_v (the differential output where the incremental gain has
+* fallen to 40 dB, 100 V/V, above and below vod = 0) and swing_v (the smaller of the two magnitudes:
+* the level at which the real-number model clips the integrator's output), out_cm_v, vcmx_v, vcmo_v, idd_ua (ota2's own supply current, its ib diode included),
 * cmfb_cmref_mv (cmfb - cmref where the CM loop holds vcmo: the CM error the SC-CMFB leaves),
 * offset_mv (input offset: vid where vod = 0; with --samples it shows the mismatch),
 * ib2_ua (the bias cell's current out of ib2), idd_bias_ua; from copy 3 below: boost2_gain_db,
@@ -172,12 +172,16 @@ end
 let g3db = 20*log10(g3)
 echo "dc_gain_db = $&gdb"
 echo "gain_0p45_db = $&g3db"
-* linear output range (the model's clipping level): where the incremental gain has fallen 6 dB below
-* its value at vod = 0, on each side; g rises through the half level only below the peak and falls
-* through it only above, so the last rise and the first fall are the crossings nearest the centre
-let ghalf = g0/2
-meas dc swp find vod when g=$&ghalf fall=1
-meas dc swn find vod when g=$&ghalf rise=last
+* output range (the model's clipping level): where the incremental gain has fallen to 40 dB (100 V/V)
+* on each side. Not a level relative to the gain at vod = 0: with a high centre gain that put the level
+* where the OTA still had over 60 dB (a trial with ota1's vbp2 diode at l = 8u: 83.7 dB at vod = 0,
+* 6 dB down at 0.16 V, 60 dB still at 0.46 V). Below 100 V/V the integrator's leak passes k/A = 0.25 %
+* a clock and falls fast towards the rails; the model's SNDR stayed within 1 dB with either OTA's gain
+* lowered to 30 dB (runs of the model at tt, 2026-12-24). The sweep drives the output from rail to
+* rail, so g rises through 100 below the centre and falls through it above: the last rise and the
+* first fall are the crossings nearest the centre.
+meas dc swp find vod when g=100 fall=1
+meas dc swn find vod when g=100 rise=last
 let swmin = swp
 if -swn < swp
   let swmin = -swn

@@ -24,7 +24,8 @@
 //   sr1 tau1, then exponentially with tau1 (the usual slew-then-linear model); the part not
 //   reached by the end of the phase is lost. tau1 <= 0 means complete settling. The second
 //   integrator settles completely (no bench measures it).
-// - Output clipping: each integrator's output is held within +-x_lim, its OTA's linear range.
+// - Output clipping: each integrator's output is held within +-x_lim, its OTA's output range (where
+//   the OTA's incremental gain has fallen to 40 dB in its DC transfer).
 // - Input noise: white, e[n] = sigma_n z[n], z[n] standard normal from the seeded generator below,
 //   sigma_n^2 = vn^2 OSR (vn the in-band input-referred noise), added where the first integrator
 //   samples its input (thermal noise of Cs1 and ota1), not on the feedforward path.

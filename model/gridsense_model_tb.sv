@@ -2,7 +2,8 @@
 //
 // Block figures in the units the benches print them (plusargs, all required):
 //   +a1_db=  +a2_db=        ota1 and ota2 DC gain with their in-circuit loads (ota1_dc, ota2_dc)
-//   +x1_lim_v=  +x2_lim_v=  ota1 and ota2 linear output range, V differential (each OTA's DC transfer)
+//   +x1_lim_v=  +x2_lim_v=  ota1 and ota2 output range, V differential (each OTA's DC transfer: where
+//                           the incremental gain has fallen to 40 dB)
 //   +sr_v_per_us=           first integrator slew rate, V/us differential
 //   +tau_ns=                first integrator linear time constant (integ1_step)
 //   +t_tr_ns=               transfer phase length (p2 high)

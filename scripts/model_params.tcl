@@ -1,11 +1,11 @@
 # model_params.tcl: the real-number model's parameters from the block runs at one corner.
 #
-# Sourced by command benches (benches/model.tcl; the model_match bench). It runs the committed block
+# Sourced by benches/model.tcl and scripts/model_run.tcl. It runs the committed block
 # benches, not copies of them: each deck in benches/ is written into a folder of its own with the
 # corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST included after its title line ($ROOT set to the
 # project's root), run in ngspice, and its `name = value` lines read; the noise bench's own script
 # (benches/noise.tcl) is run with SIGNOFF_DIR pointing at a folder of its own. The runs:
-#   ota1_dc       dc_gain_db, swing_v         ota1's DC gain and linear output range, in-circuit loads
+#   ota1_dc       dc_gain_db, swing_v         ota1's DC gain and output range, in-circuit loads
 #   ota2_dc       dc_gain_db, swing_v         the same for ota2
 #   integ1_step   step_v, t10_ns, linear_ns, slew_v_per_us   the first integrator's largest step
 #   clkgen_timing p2_high_ns                  the transfer phase's length
@@ -17,17 +17,18 @@
 # Parameters derived from them (model_params::derive), each named with its source:
 #   a1_db        = ota1_dc.dc_gain_db
 #   a2_db        = ota2_dc.dc_gain_db
-#   x1_lim_v     = ota1_dc.swing_v            (where the incremental gain is 6 dB down)
+#   x1_lim_v     = ota1_dc.swing_v            (where the incremental gain has fallen to 40 dB)
 #   x2_lim_v     = ota2_dc.swing_v
 #   tau_ns       = integ1_step.linear_ns / ln(200)   linear_ns spans the 10 % point to the 0.05 % point,
 #                                             ln(0.1 / 0.0005) time constants
 #   sr_v_per_us  the slew rate with which slew-then-exponential settling (tau_ns) of the bench's step
 #                (integ1_step.step_v) reaches its 10 % point at integ1_step.t10_ns: the model then
-#                reproduces the bench's t10_ns and settle_ns. integ1_step.slew_v_per_us is the peak
-#                rate of the output, which is that of the wrong-way kick at the start of the transfer
-#                (about 90 V/us at tt, against about 16 V/us while the OTA slews), so it is printed
-#                and not used; where the bench's step shows no slewing (t10 within ln(10) tau) the
-#                model takes it, as the step then settles linearly anyway.
+#                reproduces the bench's t10_ns and settle_ns (the wrong-way jump at the start of the
+#                transfer is folded into this effective rate). integ1_step.slew_v_per_us is the peak
+#                rate of the output, that of the jump itself (90.3 V/us at tt against the fitted 4.52,
+#                `signoff sim signoff/gridsense.toml model --corner tt`), so it is not used; where the
+#                bench's step shows no slewing (t10 within ln(10) tau) the model takes it, as the step
+#                then settles linearly anyway.
 #   t_tr_ns      = clkgen_timing.p2_high_ns
 #   vn_uvrms     = noise.input_noise_uvrms    at the corner's own temperature
 #   summer_atten, w1, w2 = summer_gain.summer_atten, summer_gain.w1_ratio, summer_gain.w2_ratio
@@ -38,9 +39,12 @@ namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # the comparator's 3-sigma offset budget at its input, mV (architecture section 3)
     variable vos_budget_mv 20.0
-    # ngspice start-up file beside each deck: one thread, the kit's compiled device models
+    # ngspice start-up file beside each deck: one thread, the kit's compiled device models, and signoff's
+    # print settings (no reference value, 10 digits), as in signoff's own start-up file
     variable spiceinit {set num_threads=1
-set ng_nomodcheck}
+set ng_nomodcheck
+set norefvalue
+set numdgt=10}
     variable osdi {mosvar psp103 psp103_nqs r3_cmc}
 }
 
@@ -136,7 +140,8 @@ proc model_params::run_blocks {dir} {
         file mkdir $ndir
         set save $::env(SIGNOFF_DIR)
         set ::env(SIGNOFF_DIR) $ndir
-        set st [catch {exec tclsh [file join $root benches noise.tcl] 2>@1} out]
+        # noise.tcl starts in the project's root, as signoff starts it
+        set st [catch {exec sh -c "cd '$root' && tclsh benches/noise.tcl" 2>@1} out]
         set ::env(SIGNOFF_DIR) $save
         set f [open [file join $ndir noise.out] w]; puts $f $out; close $f
         if {$st} {
@@ -188,22 +193,21 @@ proc model_params::derive {figs} {
                summer_gain.summer_atten summer_gain.w1_ratio summer_gain.w2_ratio} {
         if {![dict exists $figs $k]} { error "model_params: figure $k is missing" }
     }
-    set g [lambda_get $figs]
     set tau [expr {[dict get $figs integ1_step.linear_ns] / log(0.1 / 0.0005)}]
     set sr [slew_from_t10 [dict get $figs integ1_step.step_v] [dict get $figs integ1_step.t10_ns] $tau]
     if {$sr eq ""} {
         set sr [dict get $figs integ1_step.slew_v_per_us]
         set srsrc "integ1_step.slew_v_per_us (the step settles linearly)"
     } else {
-        set srsrc "fitted to integ1_step.t10_ns with tau_ns and integ1_step.step_v"
+        set srsrc "fit: slew then tau_ns reaches integ1_step.t10_ns on integ1_step.step_v"
     }
     set p {}
     dict set p a1_db        [list [dict get $figs ota1_dc.dc_gain_db] ota1_dc.dc_gain_db]
     dict set p a2_db        [list [dict get $figs ota2_dc.dc_gain_db] ota2_dc.dc_gain_db]
     dict set p x1_lim_v     [list [dict get $figs ota1_dc.swing_v] ota1_dc.swing_v]
     dict set p x2_lim_v     [list [dict get $figs ota2_dc.swing_v] ota2_dc.swing_v]
-    dict set p tau_ns       [list $tau "integ1_step.linear_ns / ln(200)"]
-    dict set p sr_v_per_us  [list $sr $srsrc]
+    dict set p tau_ns       [list [format %.6g $tau] "integ1_step.linear_ns / ln(200)"]
+    dict set p sr_v_per_us  [list [format %.6g $sr] $srsrc]
     dict set p t_tr_ns      [list [dict get $figs clkgen_timing.p2_high_ns] clkgen_timing.p2_high_ns]
     dict set p vn_uvrms     [list [dict get $figs noise.input_noise_uvrms] "noise.input_noise_uvrms at $::env(SIGNOFF_TEMP) C"]
     dict set p summer_atten [list [dict get $figs summer_gain.summer_atten] summer_gain.summer_atten]
@@ -212,7 +216,6 @@ proc model_params::derive {figs} {
     dict set p vos_mv       [list $vos_budget_mv "the comparator's 3-sigma offset budget (architecture section 3)"]
     return $p
 }
-proc model_params::lambda_get {figs} { return $figs }
 
 # Runs the blocks into DIR, derives the parameters, writes DIR/params.txt (name = value, then the
 # source) and DIR/blocks.txt (every block figure read); returns {figs params}.
@@ -223,14 +226,8 @@ proc model_params::get {dir} {
     dict for {k v} $figs { puts $f "$k = $v" }
     close $f
     set f [open [file join $dir params.txt] w]
+    puts $f "# the real-number model's parameters at corner $::env(SIGNOFF_CORNER) ($::env(SIGNOFF_TEMP) C), from the block runs in this folder"
     dict for {k v} $p { puts $f [format "%s = %s   # %s" $k [lindex $v 0] [lindex $v 1]] }
     close $f
     return [list $figs $p]
-}
-
-# The plusargs that give the parameters to model/gridsense_model_tb.sv.
-proc model_params::plusargs {p} {
-    set args {}
-    dict for {k v} $p { lappend args "+$k=[lindex $v 0]" }
-    return $args
 }
