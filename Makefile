@@ -4,6 +4,8 @@
 #   make test           the project's tests, the whole sign-off run, the pending list;
 #                       ends with a line 'N passed, N failed'
 #   make bench B=name C=corner   one bench at one corner, while designing
+#   make model C=corner the real-number model at one corner (default tt): its block runs, then
+#                       sndr_db, idle_tone_dbfs and the integrators' peaks (benches/model.tcl)
 #   make integ1-layout  the first integrator's drawn cells into build/layout (layout/integ1.mk)
 #   make plots          the datasheet's plots, docs/plots/ota1_loop.png and integ1_settling.png, from
 #                       ota1_loop at tt and integ1_step at tt and ss_cold (runs in build/plots; about
@@ -14,7 +16,7 @@ FS ?= 0.5
 B ?= mod_dc
 C ?= tt
 
-.PHONY: sim test bench plots check-tools clean
+.PHONY: sim test bench plots model check-tools clean
 
 include layout/integ1.mk
 
@@ -26,6 +28,9 @@ sim: check-tools
 
 bench: check-tools
 	signoff sim $(CONFIG) $(B) --corner $(C) --samples 0
+
+model: check-tools
+	signoff sim $(CONFIG) model --corner $(C) --samples 0
 
 test: check-tools
 	@tclsh tests/run.tcl
