@@ -425,3 +425,18 @@ So far: without a bench-side limiter no variant ends everywhere, whatever the in
 or a transmission gate, with or without an input capacitor or slow gate edges); the stop always
 names the input node vinp, at the input switch's edges or the clock chain's. The committed deck's
 windows stay; the cells are unchanged (no variant earned its change over whole runs).
+
+## Issue 7: the real-number model
+
+- **The model's clip level.** The first cut took each OTA's output range where its incremental gain
+  falls 6 dB below the centre value. A trial ota1 (vbp2's diode at l = 8u) had 83.7 dB at the centre
+  and so a range of only 0.16 V, yet still 60 dB at 0.46 V: the model would have clipped an OTA that
+  was still sound. Fix: ota1_dc and ota2_dc print the range where the gain falls to 40 dB (100 V/V),
+  and the model clips there.
+- **A gain fault that does not move the model.** The suggested planted fault, a cascode bias that
+  costs ota1 its gain, could not be made to matter: the model's SNDR stays within 1 dB with either
+  OTA's gain lowered to 30 dB (a second-order loop's in-band noise rises little with leaky
+  integrators at that gain), and the cascode-bias trials on ota1's vbp2 diode (w=4u/l=2u, w=40u/l=0.5u)
+  only brought the gain down to 62 dB. Fix: the planted fault halves the summer's x1 branch (4 of its 8
+  units a side), which the model takes from summer_gain: 43.1 dB at tt, 39.0 at ss_cold, 42.9 at
+  ff_hot on a patched copy (`signoff sim signoff/gridsense.toml model --corner C`).
