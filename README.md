@@ -4,10 +4,12 @@ The measurement channel of an industrial and automotive sensor chip: a second-or
 switched-capacitor CIFF delta-sigma modulator on the IHP SG13G2 kit (sg13_lv devices), at 2.048 MHz,
 OSR 128, for an 8 kHz band, with a +-0.5 V differential full scale from a 0.5 V reference, VDD 1.08 to
 1.32 V and -40 to 125 C. Every analog block is a hand-written transistor-level SPICE subcircuit
-(`cells/`); the benches are plain ngspice decks (`benches/`). Still to come: the sinc3 decimate-by-32
-in SystemVerilog and the real-number SystemVerilog model that predicts SNDR (on `signoff/pending`).
-The first integrator's leaves are drawn in Magic (`layout/integ1.tcl`) and signed off extracted by
-`signoff/integ1.toml`.
+(`cells/`); the benches are plain ngspice decks (`benches/`). The sinc3 decimate-by-32 is synthesisable
+SystemVerilog (`rtl/sinc3.sv`), taken through the kit's OpenROAD flow (`flow/`); a real-number
+SystemVerilog model of the loop (`model/gridsense_model.sv`), with its parameters from the block
+benches at each corner, predicts the SNDR (`scripts/sndr.tcl`). The first integrator's leaves are drawn
+in Magic (`layout/integ1.tcl`) and signed off extracted by `signoff/integ1.toml`. The datasheet is
+`docs/datasheet.md`.
 
 ```
  vinp/vinn --5k--> [bootsw x2] --sp/sn--+--> [sc1: Cs1 2p, Ci1 8p, DAC, SC-CMFB] <==> [ota1] --x1--+
@@ -18,6 +20,8 @@ The first integrator's leaves are drawn in Magic (`layout/integ1.tcl`) and signe
                                                 | ysp/ysn
  clk --> [clkgen: p1 p1d p2 p2d, cmp, dacp/dacn] <-- v -- [comp: StrongARM + NAND SR latch] --> dout
  [bias: constant-gm on rppd, start-up; ib1 ib2 vcmx = VDD/4, vcmo = VDD/2]
+
+ dout --> [sinc3: three integrators, decimate by 32, three combs] --> word[15:0], valid (64 kS/s)
 ```
 
 Loop (per clock, Vref = 0.5 V): x1 += k1 (u - v), x2 += k2 x1, y = u + 8 x1 + 10 x2, v = sign(y),
@@ -26,20 +30,20 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 ## Results
 
 <!-- results:begin -->
-Schematic netlists with estimated wire loads, except where a row says extracted: the first
+Schematic netlists with estimated wire loads, except where a row says extracted or model: the first
 integrator's leaves (bootsw, sc1, ota1) are drawn (layout/integ1.tcl, `signoff/integ1.toml`: zero DRC
-errors and an LVS match for each). The block figures are the worst of tt, ss_cold and ff_hot from
-`signoff sim signoff/gridsense.toml BENCH --corner C` runs of 2026-12-24 (fourth landing), which the
-CI run (`bash .ci/run`) repeats. The whole modulator (mod_dc) is not measured in CI: every private
-whole run now ends, but each costs about 40 minutes of one thread and the locked rows need 33 of
-them, so CI cuts each at 6 minutes (signoff/pending, docs/failures.md). Its figures below come from
-ten private whole runs of the committed deck at tt, ss_cold, ff_hot and mismatch samples 1 to 7
-(`ngspice -b` with signoff's corner headers, 2026-12-24) and are not signed off.
+errors and an LVS match for each). The block, model and decimator figures are the worst of tt, ss_cold
+and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` runs of 2026-12-24, which the CI
+run (`bash .ci/run`) repeats (fixed seeds). The whole modulator (mod_dc) is not measured in CI: a whole
+run costs about 40 minutes of one thread and the locked rows need 43 of them, so CI cuts mod_dc at 6
+minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures below
+come from private whole runs of the committed deck (`ngspice -b` with signoff's corner headers) and are
+not signed off. The datasheet (docs/datasheet.md) has every row at every corner.
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7500 | tt | private whole run only; not measured in CI |
-| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.7480 | sample 6 (corners 0.7500) | private whole runs of the corners and samples 1 to 7 only; 23 samples not run |
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7500 | tt | private whole runs only (fourth landing; 2026-12-24 again); not measured in CI |
+| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.7480 | sample 6 (corners 0.7500) | private whole runs of the corners and samples 1 to 7 only (fourth landing); 23 samples not run |
 | Power, clock generator included (mod_dc) | <= 0.4 mW | 0.243 mW | tt | private whole run only |
 | First OTA DC gain (ota1_dc) | >= 62 dB | 70.3 dB | ff_hot | met on the schematic |
 | First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.1 deg | ff_hot | met on the schematic |
@@ -48,8 +52,14 @@ ten private whole runs of the committed deck at tt, ss_cold, ff_hot and mismatch
 | The same, drawn and extracted (signoff/integ1.toml) | <= 200 ns | 143.1 ns at tt | tt | ss_cold and ff_hot stop at the first clock edge; bias and clkgen not drawn (pending) |
 | Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.31 / 0 us | ss_cold | met |
 | In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.5 uVrms | ff_hot | met on the schematic |
+| Model SNDR, -6 dBFS 2.094 kHz sine, noise estimate injected (model) | >= 76 dB | 80.8 dB | ff_hot | met (model; 82.2 dB at tt, 82.7 at ss_cold) |
+| Model SNDR at typical, stretch (model) | >= 80 dB | 82.2 dB | tt | met (model) |
+| Largest in-band tone at 0.004 FS DC, stretch (model) | <= -90 dBFS | -98.0 dBFS | ff_hot | met (model) |
+| Model against transistors, five DC inputs (model_match) | <= 0.01 | - | - | not measured in CI (whole runs; pending) |
 | Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported (10.9 mV at ff_hot) |
-| Model, SNDR, sinc3 and its flow | | | | not built yet (pending) |
+| sinc3 DC gain error; residue at 64 kHz multiples (sinc3_tb) | <= 1 LSB; <= 1 LSB | 1 LSB; 0 LSB | - | met (logic, Verilator) |
+| sinc3 bench failures; unknown outputs after reset (sinc3_tb, sinc3_reset) | 0; 0 | 0; 0 | - | met (logic, Verilator and Icarus) |
+| sinc3 routed: violations; setup, hold slack with 5 % derate (flow) | 0; >= 0; >= 0 | 0; 211.163 ns; 0.122 ns | slow; fast | met (OpenROAD flow, ihp-sg13g2; 14248.5 um2 of cells) |
 <!-- results:end -->
 
 ## Use
@@ -58,13 +68,16 @@ Set-up and the main job, on a fresh machine (the EDA tools and the kit come with
 the Debian packages the project adds):
 
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
-                        # ones density over 512 clocks, the input it decodes to beside the one
-                        # measured at the pins, power. Not working yet: a whole run needs about
-                        # 40 minutes and the bench cuts it at 6 like CI's runs (signoff/pending,
-                        # docs/failures.md)
+                        # prints the clocks simulated while it runs, then the ones density over 512
+                        # clocks, the input it decodes to beside the one measured at the pins, power.
+                        # Not working yet: a whole run needs about 40 minutes and the bench cuts it at
+                        # 6 like CI's runs (signoff/pending, docs/failures.md, "Issue 12")
     make test           # the project's tests, the first integrator's layout, the whole sign-off
                         # run of both configurations, the pending list; ends with 'N passed, N failed'
     make integ1-layout  # the drawn first integrator's cells into build/layout (Magic)
+    make model C=tt     # the real-number model at one corner: its block runs, SNDR, idle tone, peaks
+    make sinc3          # the decimator's self-checking bench (also sinc3-reset, sinc3-flow)
+    make plots          # the datasheet's plots (docs/plots), from the runs they name
     make bench B=ota1_loop C=ss_cold   # one bench at one corner, while designing
 
 The project needs `signoff`, the sign-off tool on the machine: `make test` runs
@@ -75,6 +88,9 @@ everything that failed stands on `signoff/pending`, which CI prints.
 
 ## Files
 
+- `rtl/`, `tb/`, `flow/`: the sinc3 decimator, its Verilator and Icarus benches, its OpenROAD flow.
+- `model/`: the real-number model and its testbench; `scripts/model_*.tcl` run it with parameters from
+  the block benches; `scripts/sndr.tcl` measures SNDR and in-band tones.
 - `cells/`: one subcircuit a file. Leaves (kit devices only): ota1, ota2, sc1, sc2, bootsw, summer,
   comp, clkgen, bias. Parents with estimated wire loads: integ1, integ2, gridsense_mod.
 - `benches/`: the decks and the Tcl command and post scripts that print the figures.

@@ -421,10 +421,21 @@ each input leg to vss; "Rg" = the gates driven through rppd (about 5 and 8 kOhm)
   switches turned, so trapezoidal integration's error estimate let the step stay coarse across the
   clock generator's edges. Gear with cshunt at -0.25 FS stopped at 12.7 us. The rest stopped by hand.
 
+- **Round 6 (the committed deck's windows; bootsw with Cin, and TG with Cin; ss_cold at -0.5 and
+  -0.25 FS, where design review M5 saw the committed deck stop at 110.9 and 116.5 us):** stopped by
+  hand at 14.9 to 17.1 us to free the cores for the datasheet's runs; no result.
+- **The committed deck and cells at tt, the five DC inputs of model_match (five whole runs at once):**
+  each ended: ones densities 0.248047, 0.376953, 0.548828, 0.625000, 0.750000 at -0.5, -0.25, +0.1,
+  +0.25, +0.5 FS, no decision error, 0.243 mW; 3123 to 3136 iterations a clock, rejected_share 0.299,
+  3409 to 3523 s of CPU each on a loaded machine. The model at the same inputs differs by at most one
+  decision in 512 (0.00195).
+
 So far: without a bench-side limiter no variant ends everywhere, whatever the input switch (bootsw
 or a transmission gate, with or without an input capacitor or slow gate edges); the stop always
 names the input node vinp, at the input switch's edges or the clock chain's. The committed deck's
-windows stay; the cells are unchanged (no variant earned its change over whole runs).
+windows stay; the cells are unchanged (no variant earned its change over whole runs). Open for the
+next round: a limiter opened only over each edge's few hundred picoseconds, from the slow nodes
+that precede it; the remaining design lever is the input switch's turn-on, where every stop fell.
 
 ## Issue 7: the real-number model
 
