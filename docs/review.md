@@ -76,3 +76,23 @@ first clock edge, and the row counts as held on the schematic while bias and clk
 (pending). gridsense.toml still
 judges these cells on their schematics (pending: gridsense_extracted_leaves).
 
+
+## Issue 7 and the review of the fourth landing (M1 to M5)
+
+**Issue 7.** The real-number model (model/gridsense_model.sv) takes every parameter from the block
+benches at its corner (scripts/model_params.tcl: ota1_dc, ota2_dc, integ1_step, clkgen_timing,
+summer_gain, noise); `signoff sim signoff/gridsense.toml model --corner C` (2026-12-24): SNDR 82.2 dB
+at tt, 82.7 at ss_cold, 80.8 at ff_hot; idle tone -100.4, -100.1, -98.0 dBFS. Its planted fault
+(model_summer_x1_half) reads 43.1, 39.0, 42.9 dB on a patched copy. The sinc3: `signoff sim
+signoff/gridsense.toml sinc3_tb|sinc3_reset|flow --corner tt` (2026-12-24): DC gain error 1 LSB (the
+saturation at full scale), null residue 0 LSB, 0 failures, 0 unknown outputs, 0 routing violations,
+setup slack 211.163 ns (slow), hold slack 0.122 ns (fast), 5 % derate. model_match is built; in CI
+it is cut with mod_dc's whole runs (M1).
+
+| # | Finding | Test or run | Result | Run |
+|---|---|---|---|---|
+| M1 | A whole run costs about 40 minutes | mod_dc prints iters_per_clock and rejected_share; rounds of whole runs of step-control and design variants (docs/failures.md, "Issue 12") | open: the committed deck stays at 3123 to 3136 iterations a clock, rejected_share 0.299 (five whole runs at tt); every variant without the windows stopped (rounds 1, 3, 4, 5); trapezoidal integration costs 760 iterations a clock but lets the step run coarse across the clock generator's edges | private whole runs, `ngspice -b` under signoff's corner header, 2026-12-24 |
+| M2 | ota1's SC-CMFB start-up | not built yet (issue 13) | open | - |
+| M3 | The extracted settling row is not the drawn integrator | not built yet (issue 13) | open | - |
+| M4 | Records and misses kept as notes | the model's R9 figures are rows (x1_swing_sine, x2_swing_sine, x2_swing_0p9fs); the other notes stand (bootsw_aux_gate_stress, comp_offset_ff_hot) | partly answered | signoff sim model, every corner |
+| M5 | The whole run ends only where it was tuned | the committed deck at tt at model_match's five inputs: every run ended (0.248047 to 0.750000, no decision error; the model within 0.00195); at ss_cold not rerun with a change (round 6 stopped by hand) | open at ss_cold | private whole runs, 2026-12-24 |
