@@ -65,6 +65,7 @@ proc write_record {dir loop fs_in atten} {
         puts $fh "Transient iterations = 2340000"
         puts $fh "Transient timepoints = 117000"
         puts $fh "Accepted timepoints = 105300"
+        puts $fh "Rejected timepoints = 11700"
         puts $fh "Total analysis time (seconds) = 612.5"
     }
     close $fh
