@@ -62,8 +62,17 @@ foreach csv $csvs {
             if {![string match row,where,value,unit,netlist* $line]} { fail "$csv: unexpected header '$line'" }
             continue
         }
-        set f [split $line ,]
-        if {[llength $f] < 5} { fail "$csv line $n: unparsed '$line'" }
+        # fields split at commas outside double quotes (the where field may hold "tt, sigma of 30 samples")
+        set f {}
+        set field ""
+        set quoted 0
+        foreach ch [split $line ""] {
+            if {$ch eq "\""} { set quoted [expr {!$quoted}]; continue }
+            if {$ch eq "," && !$quoted} { lappend f $field; set field ""; continue }
+            append field $ch
+        }
+        lappend f $field
+        if {$quoted || [llength $f] != 5} { fail "$csv line $n: unparsed '$line'" }
         lassign $f row where value unit netlist
         lappend fig($row) [list $where $value $unit $netlist]
     }
@@ -90,7 +99,9 @@ proc table {rows} {
     foreach d $rows {
         set name [dict get $d name]
         set about [expr {[dict exists $d about] ? [dict get $d about] : $name}]
-        if {[dict exists $d stretch] && [dict get $d stretch] eq "true"} { append about " (stretch)" }
+        if {[dict exists $d stretch] && [dict get $d stretch] eq "true" && ![string match *stretch* $about]} {
+            append about " (stretch)"
+        }
         set key "[dict get $d cfg]:spec:$name"
         # what the figure comes from: the model, logic, the routed block, or transistors (netlist)
         set bench [lindex [split [expr {[dict exists $d figure] ? [dict get $d figure] : ""}] .] 0]

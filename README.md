@@ -33,8 +33,9 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 Schematic netlists with estimated wire loads, except where a row says extracted or model: the first
 integrator's leaves (bootsw, sc1, ota1) are drawn (layout/integ1.tcl, `signoff/integ1.toml`: zero DRC
 errors and an LVS match for each). The block, model and decimator figures are the worst of tt, ss_cold
-and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` runs of 2026-12-24, which the CI
-run (`bash .ci/run`) repeats (fixed seeds). The whole modulator (mod_dc) is not measured in CI: a whole
+and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` runs of 2026-12-24, and the
+clean-clone CI run of 4f2e236 (`bash .ci/run`, 2026-12-24: 55 passed, 0 failed, 75.3 minutes, the
+sign-off runs SIGNOFF OPEN) gave the same figures (fixed seeds). The whole modulator (mod_dc) is not measured in CI: a whole
 run costs about 40 minutes of one thread and the locked rows need 43 of them, so CI cuts mod_dc at 6
 minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures below
 come from private whole runs of the committed deck (`ngspice -b` with signoff's corner headers) and are
