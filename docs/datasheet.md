@@ -64,7 +64,7 @@ The decimator, `sinc3` (rtl/sinc3.sv, synthesisable SystemVerilog):
 | Ones density at +0.5 FS DC (ideal 0.75) | 0.7500 | 0.7500 | 0.7500 | transistors, private whole runs of mod_dc (fourth landing); not measured in CI |
 | Power from VDD, clock generator included | 0.243 mW | 0.149 mW | 0.428 mW | transistors, the same private whole runs; the row (<= 0.4 mW) is judged at tt |
 | ota1 DC gain / ota2 DC gain | 76.8 / 72.2 dB | 78.1 / 71.9 dB | 70.3 / 57.9 dB | ota1_dc, ota2_dc on the schematic (the model's runs) |
-| First integrator settling to 0.05 % | 122.5 ns | 149.5 ns | - | integ1_step on the schematic (`make plots`) |
+| First integrator settling to 0.05 % | 122.5 ns | 149.5 ns | 105.5 ns | integ1_step on the schematic (the CI run of 4f2e236) |
 
 The decimator (rtl/sinc3.sv through the kit's OpenROAD flow, `signoff sim signoff/gridsense.toml
 flow --corner tt`, 2026-12-24): 14,248.5 um2 of standard cells (1010 instances, 120 flip-flops) on a
