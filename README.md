@@ -69,7 +69,7 @@ Set-up and the main job, on a fresh machine (the EDA tools and the kit come with
 the Debian packages the project adds):
 
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
-                        # prints the clocks simulated while it runs, then the ones density over 512
+                        # prints the minutes elapsed while it runs, then the ones density over 512
                         # clocks, the input it decodes to beside the one measured at the pins, power.
                         # Not working yet: a whole run needs about 40 minutes and the bench cuts it at
                         # 6 like CI's runs (signoff/pending, docs/failures.md, "Issue 12")
