@@ -13,6 +13,9 @@ mod_dc: gridsense_mod at a DC input through 5 kOhm legs, supply ramp, 64 + 512 c
 * the clock starts after 8 periods of supply ramp and bias start-up; 64 + 512 clocks, +1 to read (nclk)
 .param t0={8*tclk}
 .param nclk=577
+* progress=1 (make sim) writes the clocks simulated to progress.txt (the .control section)
+.param progress=0
+.csparam progress={progress}
 .param tstop={t0+nclk*tclk}
 
 .include $ROOT/cells/integ1.spice
@@ -35,11 +38,12 @@ Vss vss 0 0
 Vpv pv 0 {vdd}
 Vpt pt 0 {t0}
 Vpf pf 0 {fs_in}
+Vpn pn 0 {nclk}
 
 xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 
 .save v(dout) v(vinp) v(vinn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ysp) v(xdut.ysn)
-+ v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.vcmx) i(Vvdd) i(Vrp) i(Vrn) i(Vip) i(Vin) v(pv) v(pt) v(pf)
++ v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.vcmx) i(Vvdd) i(Vrp) i(Vrn) i(Vip) i(Vin) v(pv) v(pt) v(pf) v(pn)
 * the step is a sixteenth of the clock period, so the linearized grid holds the sampling instants
 * Step control for 577 clocks of the whole circuit (docs/failures.md, "Whole modulator", "Third
 * landing" and "Fourth landing"):
@@ -103,7 +107,33 @@ Clr lr 0 1p
 
 .control
 set num_threads=1
+* progress for make sim (scripts/sim_run.tcl passes progress=1): the clocks simulated, every 32
+* clocks, appended to progress.txt in the run's folder. A stop and resume moves the later steps a
+* little (a 16-clock run at tt: 72460 iterations against 72410), so the sign-off's runs (progress=0)
+* keep the step sequence of the whole runs recorded in docs/failures.md. A run that stops early ends
+* the loop too: the stops are counted, not waited for.
+let tper = 488.28125e-9
+let pcl = 32
+let tpn = (8+pcl)*tper
+if progress > 0
+  stop when time > $&tpn
+end
 run
+if progress > 0
+  let nck = v(pn)[0]
+  let tend = (8+nck)*tper
+  while tpn + pcl*tper < tend
+    let tnow = time[length(time)-1]
+    let cks = floor((tnow-8*tper)/tper)
+    echo "clocks $&cks of $&nck" >> progress.txt
+    delete all
+    let tpn = tpn + pcl*tper
+    stop when time > $&tpn
+    resume
+  end
+  delete all
+  resume
+end
 * CPU seconds, points and iterations for the post script (first-landing review L4)
 rusage all
 * where the transient ended: a run that stopped early must not pass (linearize would hold its

@@ -430,6 +430,34 @@ each input leg to vss; "Rg" = the gates driven through rppd (about 5 and 8 kOhm)
   3409 to 3523 s of CPU each on a loaded machine. The model at the same inputs differs by at most one
   decision in 512 (0.00195).
 
+- **What the stops are (2026-12-24, evening).** A stop reproduced in 15 seconds (ss_cold, +0.1 FS,
+  no fine or medium window, committed cells, 4 clocks; it stops at 4.17006 us every time) prints, with
+  `set ngdebug`, "non-convergence, node vinp is nan" ten times: the whole solution is NaN, and every
+  retry starts from it. vinp is named because it is the first node of the deck that no source
+  fixes (vdd, vrefp, vrefn, sigp and sign come before it), so the name says nothing about where the
+  trouble starts. Removing any one of the windows' B sources (each set to 0 in turn) let that
+  4-clock run end; a removal moves every later step, so this does not locate the NaN's source.
+- **Round 7 (no fine or medium window, the direct solver in place of KLU; committed cells):** in
+  the 40-second reproduction of round 1's first stop, the same deck without KLU ended. Six whole
+  runs: gear at ss_cold -0.5 FS (stopped at 27.6 us), +0.1 (4.17 us), tt +0.5 (50.1 us), ff_hot
+  +0.5 (58.4 us); trap at ss_cold -0.5 (37.6 us), tt +0.5 (50.6 us). KLU is not the cause. Cost
+  before the stops, over the clock periods reached with the ramp: gear 1600 iterations a clock
+  (163770 to 50.1 us at tt), trap 810 (83836 to 50.6 us).
+- **Round 8 (the committed windows with `method=trap`; committed cells).** Cost on 16 clocks at tt:
+  23358 iterations against the committed deck's 72410 (under trap the windowed sines' truncation
+  error lets the step grow about three times as far); trap with the fine window only and no medium
+  window 20643; trap with the fine window at 1 GHz without its tail stopped at 5.88 us. Six whole
+  runs at once: tt +0.5 FS stopped at 25.6 us, ss_cold -0.25 at 47.9 us, trap with the fine window
+  only at ss_cold -0.5 at 50.1 us; the other three (ss_cold -0.5 and +0.1, ff_hot +0.5) were
+  stopped by hand near 50 us once the variant had failed.
+- **Where a whole run's time goes (committed deck, tt, +0.5 FS, 577 clocks, from its `rusage all`):**
+  1827539 iterations, 548537 time points of which 164153 rejected; 3500 s, of which the devices'
+  load 3144 s (90 %), factoring 150 s, solving 44 s. A load costs 1.72 ms for the circuit's about
+  290 PSP devices. So a whole run in 10 minutes needs about 800 iterations a clock, and even the
+  variants without windows, which stop, cost 810 (trap) to 1600 (gear): the step control alone
+  cannot reach it; fewer devices (the clock generator holds 76 of the 290) and fewer events a clock
+  are the levers left.
+
 So far: without a bench-side limiter no variant ends everywhere, whatever the input switch (bootsw
 or a transmission gate, with or without an input capacitor or slow gate edges); the stop always
 names the input node vinp, at the input switch's edges or the clock chain's. The committed deck's

@@ -91,7 +91,7 @@ it is cut with mod_dc's whole runs (M1).
 
 | # | Finding | Test or run | Result | Run |
 |---|---|---|---|---|
-| M1 | A whole run costs about 40 minutes | mod_dc prints iters_per_clock and rejected_share; rounds of whole runs of step-control and design variants (docs/failures.md, "Issue 12") | open: the committed deck stays at 3123 to 3136 iterations a clock, rejected_share 0.299 (five whole runs at tt); every variant without the windows stopped (rounds 1, 3, 4, 5); trapezoidal integration costs 760 iterations a clock but lets the step run coarse across the clock generator's edges | private whole runs, `ngspice -b` under signoff's corner header, 2026-12-24 |
+| M1 | A whole run costs about 40 minutes | mod_dc prints iters_per_clock and rejected_share; rounds of whole runs of step-control and design variants (docs/failures.md, "Issue 12", rounds 1 to 8); the run's time measured by part (`rusage all`) | open: the committed deck stays at 3123 to 3136 iterations a clock, rejected_share 0.299 (five whole runs at tt). 90 % of a run's time is the devices' load, 1.72 ms an iteration, so 10 minutes needs about 800 iterations a clock; every variant below 3000 a clock stopped (no windows with gear, about 1600 a clock; trap with or without the windows, 810 to 970); each stop is a NaN solution from which every retry starts (round 7). The step control alone does not reach the target; fewer devices and events a clock are the levers left | private whole runs, `ngspice -b` under signoff's corner header, 2026-12-24 (rounds 7 and 8 in the evening) |
 | M2 | ota1's SC-CMFB start-up | not built yet (issue 13) | open | - |
 | M3 | The extracted settling row is not the drawn integrator | not built yet (issue 13) | open | - |
 | M4 | Records and misses kept as notes | the model's R9 figures are rows (x1_swing_sine, x2_swing_sine, x2_swing_0p9fs); the other notes stand (bootsw_aux_gate_stress, comp_offset_ff_hot) | partly answered | signoff sim model, every corner |
