@@ -8,7 +8,8 @@
 *     Ron = 10 mV / i; flatness = (max - min) / mean * 100 / 2 (a +- percentage).
 *  4. bootsw settling: vrefp through 5 kOhm onto 2.1 pF held at vrefn before ctl rises;
 *     boot_settle_ns = last time |v(out) - final| > 0.01 % of the step, from ctl's 50 % rise.
-*     boot_vgs_max_v = largest |VGS| or |VGD| of the main switch over parts 3 and 4 (both edges).
+*     boot_vgs_max_v = largest |VGS| or |VGD| of the main switch over parts 3 and 4 (both edges);
+*     boot_stress_max_v = the same over every device of bootsw (design review M4).
 *  5. summer in operation (ideal p2, and p2d 2.5 ns behind it), u = +0.25 V through the 5 kOhm
 *     legs, x1 = 0.2 V, x2 = 0.3 V differential around vcm (= vcmo); in the 4th clock: summer_settle_ns =
 *     last time |y - final| > 1 % of final, from p2d's fall (the inputs join the bottom plates);
@@ -236,6 +237,87 @@ if m4 > vgsmax
   let vgsmax = m4
 end
 echo "boot_vgs_max_v = $&vgsmax"
+* gate stress of every device of both instances (design review M4; architecture section 2: no
+* device sees more than 1.32 V across gate-source or gate-drain in any transient): the largest
+* |VGS| or |VGD| over the whole transient, and the pair of nodes where it falls
+let stmax = 0
+set stwho = "none"
+* xb1: main switch Xsw; recharge Xch, Xbb
+foreach e v(xb1.g)-v(in1) v(xb1.g)-v(out1) v(xb1.g)-v(xb1.bt) v(xb1.g)-v(vdd)
++ v(xb1.cd)-v(xb1.bb) v(xb1.cd)-0
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb1: delay inverters Xd1, Xd2; NOR Xn1p, Xn2p, Xn1n, Xn2n
+foreach e v(ctl1)-v(xb1.cdi) v(ctl1)-0 v(ctl1)-v(vdd) v(xb1.cdi)-v(xb1.cdl)
++ v(xb1.cdi)-0 v(xb1.cdi)-v(vdd) v(ctl1)-v(xb1.cdx) v(xb1.cdl)-v(xb1.cd)
++ v(xb1.cdl)-v(xb1.cdx) v(ctl1)-v(xb1.cd) v(xb1.cdl)-0
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb1: pull-downs Xgc, Xgo, Xgc2, Xgo2
+foreach e v(vdd)-v(xb1.g) v(vdd)-v(xb1.gm) v(xb1.cd)-v(xb1.gm) v(vdd)-v(xb1.gm2)
++ v(ctlb1)-v(xb1.gm2) v(ctlb1)-0
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb1: boost path Xpg, Xpgon, Xpgin, Xpu, Xbin
+foreach e v(xb1.pg)-v(xb1.g) v(xb1.pg)-v(xb1.bt) v(ctl1)-v(xb1.pg) v(ctl1)-v(xb1.bb)
++ v(xb1.g)-v(xb1.pg) v(xb1.g)-v(xb1.bb)
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb2: main switch Xsw; recharge Xch, Xbb
+foreach e v(xb2.g)-v(in2) v(xb2.g)-v(out2) v(xb2.g)-v(xb2.bt) v(xb2.g)-v(vdd)
++ v(xb2.cd)-v(xb2.bb) v(xb2.cd)-0
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb2: delay inverters Xd1, Xd2; NOR Xn1p, Xn2p, Xn1n, Xn2n
+foreach e v(ctl2)-v(xb2.cdi) v(ctl2)-0 v(ctl2)-v(vdd) v(xb2.cdi)-v(xb2.cdl)
++ v(xb2.cdi)-0 v(xb2.cdi)-v(vdd) v(ctl2)-v(xb2.cdx) v(xb2.cdl)-v(xb2.cd)
++ v(xb2.cdl)-v(xb2.cdx) v(ctl2)-v(xb2.cd) v(xb2.cdl)-0
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb2: pull-downs Xgc, Xgo, Xgc2, Xgo2
+foreach e v(vdd)-v(xb2.g) v(vdd)-v(xb2.gm) v(xb2.cd)-v(xb2.gm) v(vdd)-v(xb2.gm2)
++ v(ctlb2)-v(xb2.gm2) v(ctlb2)-0
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+* xb2: boost path Xpg, Xpgon, Xpgin, Xpu, Xbin
+foreach e v(xb2.pg)-v(xb2.g) v(xb2.pg)-v(xb2.bt) v(ctl2)-v(xb2.pg) v(ctl2)-v(xb2.bb)
++ v(xb2.g)-v(xb2.pg) v(xb2.g)-v(xb2.bb)
+  let d = vecmax(abs($e))
+  if d > stmax
+    let stmax = d
+    set stwho = "$e"
+  end
+end
+echo "boot_stress_max_v = $&stmax"
+echo "boot_stress_where: $stwho"
 
 * -- 5. summer: 4 clocks, the 4th from p2d's fall at 1707.34 ns (its 50 % point 1707.44 ns)
 * -- 6. the x1 sampling gate in the same run
