@@ -7,6 +7,7 @@
 #   make model C=corner the real-number model at one corner (default tt): its block runs, then
 #                       sndr_db, idle_tone_dbfs and the integrators' peaks (benches/model.tcl)
 #   make integ1-layout  the first integrator's drawn cells into build/layout (layout/integ1.mk)
+#   make integ1-extract those cells extracted, parallel devices merged, into build/extracted_merged
 #   make plots          the datasheet's plots, docs/plots/ota1_loop.png and integ1_settling.png, from
 #                       ota1_loop at tt and integ1_step at tt and ss_cold (runs in build/plots; about
 #                       10 minutes of one thread); the PNGs are committed with their generator,

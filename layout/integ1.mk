@@ -2,6 +2,7 @@
 # project root, or include it from the Makefile.
 #   integ1-layout   build/layout/{bootsw,sc1,ota1}.gds (and .mag) from layout/integ1.tcl
 #   integ1-png      docs/integ1_layout.png from those GDS
+#   integ1-extract  build/extracted_merged/{bootsw,sc1,ota1}.spice (merged devices, capacitance)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: integ1-layout integ1-png
@@ -11,3 +12,13 @@ integ1-layout:
 
 integ1-png: integ1-layout
 	$(PYTHON_EXE) layout/png.py
+
+# integ1-extract: build/extracted_merged/{bootsw,sc1,ota1}.spice from the GDS above, capacitance
+# only, parallel devices merged (layout/extract.tcl); signoff takes them through the cells'
+# `extracted` key (signoff/integ1.toml, signoff/gridsense.toml). One Magic a cell.
+.PHONY: integ1-extract
+integ1-extract: integ1-layout
+	for c in bootsw sc1 ota1; do \
+	  EXTRACT_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null || exit 1; \
+	  test -s build/extracted_merged/$$c.spice || exit 1; \
+	done

@@ -13,7 +13,8 @@
 # - every NMOS has substrate tap columns (p+) beside it, dropped to its bulk net (vss); every PMOS
 #   (or group of units) its own n-well with n+ tap columns, dropped to its bulk net (vdd, bt, tail);
 #   in long rows a tap column after every few units (latch-up: a tie within 20 um).
-# - each port is labelled on its Metal2 track, in the schematic's port order.
+# - each port is labelled on its Metal2 track, in the schematic's port order; every inner net is
+#   labelled on its track too (no port), so that an extraction keeps the schematic's net names.
 
 set root [pwd]
 file mkdir $root/build/layout
@@ -83,6 +84,14 @@ proc channel {nets ports y0} {
         label $p c metal2
         port make $idx
         incr idx
+    }
+    # inner nets labelled too (no port): an extraction then names them as the schematic does, so
+    # that benches probe them as there (v(xsc.tpp), v(xb1.g))
+    foreach n $nets {
+        if {[lsearch $ports $n] >= 0} continue
+        set y $ty($n)
+        box [g $x1($n)]um [g [expr {$y-0.15}]]um [g [expr {$x1($n)+0.6}]]um [g [expr {$y+0.15}]]um
+        label $n c metal2
     }
 }
 
@@ -411,10 +420,12 @@ proc rchannel {y0} {
         set xr [expr {-1.5 - 0.6 * [lsearch $order $n]}]
         rect metal2 [expr {$xr - 0.2}] [expr {$y-0.15}] [expr {[tcl::mathfunc::max {*}$xs($n)] + 0.3}] [expr {$y+0.15}]
         lappend tracks($n) $y
-        if {[info exists portidx($n)] && ![info exists labelled($n)]} {
+        # ports labelled and numbered; inner nets labelled (no port), so an extraction names them
+        # as the schematic does (benches probe v(x3.gp), v(x1.fp))
+        if {![info exists labelled($n)]} {
             box [g [expr {$xr - 0.2}]]um [g [expr {$y-0.15}]]um [g [expr {$xr + 0.4}]]um [g [expr {$y+0.15}]]um
             label $n c metal2
-            port make $portidx($n)
+            if {[info exists portidx($n)]} { port make $portidx($n) }
             set labelled($n) 1
         }
     }
