@@ -451,3 +451,26 @@ that precede it; the remaining design lever is the input switch's turn-on, where
   only brought the gain down to 62 dB. Fix: the planted fault halves the summer's x1 branch (4 of its 8
   units a side), which the model takes from summer_gain: 43.1 dB at tt, 39.0 at ss_cold, 42.9 at
   ff_hot on a patched copy (`signoff sim signoff/gridsense.toml model --corner C`).
+
+## Issue 12 item 3: the drawn first-integrator leaves, extracted with merged devices
+
+Runs here are `signoff sim signoff/integ1.toml integ1_step --corner C` and `signoff run -j 1
+signoff/integ1.toml` on branch `drawn` (2026-12-24), with build/extracted_merged from
+`make -f layout/integ1.mk integ1-extract`.
+- **Merged junction areas 40 to 75 times too large.** The first merged netlist (Magic's flat
+  junction mode, `ext2spice merge aggressive`) gave ota1's fold node fn 15243 um2 of source/drain
+  area and the tail 47893, against 384 and 639 drawn (summed as area x M). Cause: in that mode Magic
+  puts a node's whole diffusion area on the node's first device and zero on the others, and a merged
+  device's M multiplies it again. Magic's per-device mode (`ext2spice -J hier`) aborts in this Magic
+  (8.3.629, 'double free or corruption') and writes garbled parameter names. Fix: layout/extract.tcl
+  drops as, ad, ps and pd, and the kit's model computes them from w (w x 0.34 um a side for each of
+  M fingers: exactly the generator's one-finger device; the few multi-finger switches of bootsw and
+  sc1 count each shared inner strip as two ends).
+- **Inner nets named after device terminals.** The merged netlist named ota1's gp 'XRzp/R1' and fp
+  'XM2_9/D', so benches that probe v(x3.gp), v(x1.fp), v(xsc.tpp) or v(xb1.g) would have failed on
+  it. Fix: layout/integ1.tcl labels every inner net on its track (no port). Magic reads those labels
+  back from the GDS as ports; layout/extract.tcl turns them back into labels and numbers the ports
+  in the schematic's order (and stops if they differ). signoff's own extraction and match were
+  unchanged by the labels (`signoff extract signoff/integ1.toml`).
+- **A failed extraction did not stop make.** An error inside a Magic script ends the script, not
+  Magic, which then exits 0. Fix: layout/extract.tcl ends Magic with exit 1 on any failure.
