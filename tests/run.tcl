@@ -2,10 +2,13 @@
 # 1. Runs every tests/test_*.tcl; each prints one line per case, 'ok NAME' or 'not ok NAME: why'.
 #    A failing case named in tests/known_misses stays in and is counted as a listed miss (it does not
 #    fail the run); any other failing case, a crash or a script that prints no case fails.
-# 2. Builds the first integrator's layout (layout/integ1.tcl through Magic, into build/layout).
+# 2. Builds the first integrator's layout (layout/integ1.tcl through Magic, into build/layout) and its
+#    merged extraction (layout/extract.tcl, into build/extracted_merged), which both configurations
+#    simulate through the drawn cells' `extracted` key.
 # 3. Runs the whole sign-off of both configurations, `signoff run signoff/gridsense.toml` (the whole
-#    modulator on schematic netlists) and `signoff run signoff/integ1.toml` (the drawn first
-#    integrator: DRC, LVS, extraction, its settling row on the extracted cells): SIGNOFF PASS or
+#    modulator: the first integrator's drawn leaves extracted, the other blocks on their
+#    schematics) and `signoff run signoff/integ1.toml` (the drawn first integrator: DRC, LVS,
+#    extraction, its settling row on the extracted cells): SIGNOFF PASS or
 #    SIGNOFF OPEN (all that failed is on signoff/pending) passes; FAIL, ERROR, PARTIAL or no verdict
 #    fails.
 # 4. Prints signoff/pending, then the line 'N passed, N failed'.
@@ -62,8 +65,8 @@ foreach script [lsort [glob -nocomplain tests/test_*.tcl]] {
 }
 
 file mkdir build
-puts "== layout: make -f layout/integ1.mk integ1-layout (log: build/layout.log)"
-if {[catch {exec make -f layout/integ1.mk integ1-layout >& build/layout.log} err]} {
+puts "== layout: make -f layout/integ1.mk integ1-extract (log: build/layout.log)"
+if {[catch {exec make -f layout/integ1.mk integ1-extract >& build/layout.log} err]} {
     incr failed
     puts "FAIL layout_build (see build/layout.log)"
 } else {
