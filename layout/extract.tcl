@@ -74,12 +74,32 @@ ext2spice -o $out/$cell.spice
 # out, and the kit's model computes them from w (as = 0): w x 0.34 um a side for each finger of M,
 # exactly what the generator draws for a one-finger device (every ota1 unit); the few multi-finger
 # switches of bootsw and sc1 count each shared inner strip as two ends (a few um2 more).
+# Floating nodes: Magic gives each rppd's body a node of its own (ota1's XRzp/a_n100_n2300#) that
+# only capacitors touch; with no DC path it made the operating point singular (ngspice fell back to a
+# transient start). Capacitors to a node that no device or port touches are dropped (printed below).
 set fh [open $out/$cell.spice]
 set lines [split [read $fh] \n]
 close $fh
+set live [split $ports]
+foreach l $lines {
+    if {[regexp {^X} $l]} {
+        foreach n [lrange [regexp -all -inline {\S+} $l] 1 end] {
+            if {[string first = $n] < 0} { lappend live $n }
+        }
+    }
+}
+set live [lsort -unique $live]
+set nfloat 0; set cfloat 0.0
 set nmos 0; set ndummy 0; set ncap 0; set nres 0
 set fo [open $out/$cell.spice w]
 foreach l $lines {
+    if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?$} $l -> a b v]} {
+        if {[lsearch -sorted $live $a] < 0 || [lsearch -sorted $live $b] < 0} {
+            incr nfloat
+            set cfloat [expr {$cfloat + $v}]
+            continue
+        }
+    }
     if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_[np]mos} $l -> d gt s b]} {
         set l [regsub -all {\s(?:as|ad|ps|pd)=\S+} $l ""]
         if {$d eq $gt && $gt eq $s && $s eq $b} { incr ndummy } else { incr nmos }
@@ -93,5 +113,5 @@ foreach l $lines {
 close $fo
 # the schematic's instances, for the record
 set nsch [regexp -all -nocase -line {^x\S+\s} $text]
-puts "EXTRACT $cell: $out/$cell.spice: $nmos MOS, $ncap MIM, $nres rppd, $ndummy shorted dummy MOS; schematic $nsch instances"
+puts "EXTRACT $cell: $out/$cell.spice: $nmos MOS, $ncap MIM, $nres rppd, $ndummy shorted dummy MOS; schematic $nsch instances; $nfloat capacitors ([format %.3f $cfloat] fF) to floating nodes dropped"
 quit -noprompt

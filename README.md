@@ -76,6 +76,8 @@ the Debian packages the project adds):
     make test           # the project's tests, the first integrator's layout, the whole sign-off
                         # run of both configurations, the pending list; ends with 'N passed, N failed'
     make integ1-layout  # the drawn first integrator's cells into build/layout (Magic)
+    make integ1-extract # those cells extracted, parallel devices merged, into build/extracted_merged:
+                        # what both configurations simulate for bootsw, sc1 and ota1
     make model C=tt     # the real-number model at one corner: its block runs, SNDR, idle tone, peaks
     make sinc3          # the decimator's self-checking bench (also sinc3-reset, sinc3-flow)
     make plots          # the datasheet's plots (docs/plots), from the runs they name

@@ -472,5 +472,12 @@ signoff/integ1.toml` on branch `drawn` (2026-12-24), with build/extracted_merged
   back from the GDS as ports; layout/extract.tcl turns them back into labels and numbers the ports
   in the schematic's order (and stops if they differ). signoff's own extraction and match were
   unchanged by the labels (`signoff extract signoff/integ1.toml`).
+- **A singular operating point on the merged netlist.** The first runs on it (integ1_step at tt,
+  ss_cold and ff_hot, and a private 12-clock mod_dc copy) ended, but ngspice's operating point failed
+  ('singular matrix: check node xi1.xota.xrzp/a_n100_n2300#', gmin and source stepping failed) and
+  fell back to a transient start; signoff noted 'an operating point converged only by ngspice's
+  transient fallback'. Cause: Magic gives each rppd's body a node of its own, which only capacitors
+  touch (no DC path). Fix: layout/extract.tcl drops the capacitors to nodes that no device or port
+  touches (14 in ota1, 9.0 fF of its 4580 fF) and prints what it dropped.
 - **A failed extraction did not stop make.** An error inside a Magic script ends the script, not
   Magic, which then exits 0. Fix: layout/extract.tcl ends Magic with exit 1 on any failure.
