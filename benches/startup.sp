@@ -13,9 +13,10 @@ startup: both integrators' SC-CMFB start-up from adverse initial conditions, 1 u
 * of the ramp until the output CM, sampled 5 ns before p1 falls, stays within 20 mV of the benign
 * copy's level (0 when it already is at the first sample after the ramp; the clocks simulated after
 * the ramp, clocks_after_ramp, when it is still outside at the last sample). Beside them the levels.
+* startupN_clocks_1us: the longest of the benign, ic1 and ic2 starts (the rows ota1_startup, ota2_startup).
 .param tclk=488.28125n
 .param tramp=1u
-* clocks simulated after the end of the ramp (nafter) and the benign level's window (nlevel)
+* clocks simulated after the end of the ramp; the benign level is the mean of the last 8 samples
 .param nafter=40
 .param tstop={tramp+nafter*tclk}
 
@@ -164,6 +165,23 @@ let startup2_clocks_ic1_1us = last2a + 1
 let startup2_clocks_ic2_1us = last2r + 1
 let startup1_clocks_benign_1us = last1b + 1
 let startup2_clocks_benign_1us = last2b + 1
+* the rows: the longest of the three starts, for each integrator
+let startup1_clocks_1us = startup1_clocks_ic1_1us
+if startup1_clocks_ic2_1us > startup1_clocks_1us
+  let startup1_clocks_1us = startup1_clocks_ic2_1us
+end
+if startup1_clocks_benign_1us > startup1_clocks_1us
+  let startup1_clocks_1us = startup1_clocks_benign_1us
+end
+let startup2_clocks_1us = startup2_clocks_ic1_1us
+if startup2_clocks_ic2_1us > startup2_clocks_1us
+  let startup2_clocks_1us = startup2_clocks_ic2_1us
+end
+if startup2_clocks_benign_1us > startup2_clocks_1us
+  let startup2_clocks_1us = startup2_clocks_benign_1us
+end
+echo "startup1_clocks_1us = $&startup1_clocks_1us"
+echo "startup2_clocks_1us = $&startup2_clocks_1us"
 echo "startup1_clocks_ic1_1us = $&startup1_clocks_ic1_1us"
 echo "startup1_clocks_ic2_1us = $&startup1_clocks_ic2_1us"
 echo "startup2_clocks_ic1_1us = $&startup2_clocks_ic1_1us"

@@ -4,7 +4,7 @@
 * sp samples the input through bootsw (outside, in integ1); the summing node sump floats (the OTA
 * holds x1 through Ci1). In p2 tpp goes to sump; in p2d the DAC drives sp to vrefp (v = 1, dacp)
 * or vrefn (v = 0, dacn), so x1 += (Cs1/Ci1) (u - (vrefp - vrefn)(2v - 1)), k1 = 1/4.
-* SC-CMFB: 0.2 pF sense caps from outp/outn to cmfb; 0.05 pF refresh caps charged between vcmo
+* SC-CMFB: 0.2 pF sense caps from outp/outn to cmfb; 0.2 pF refresh caps charged between vcmo
 * (output side) and cmref (cmfb side) in p1 and put in parallel with the sense caps in p2, so
 * cmfb - cmref follows outCM - vcmo and the OTA (raising cmfb lowers the output CM) holds vcmo.
 * Both sides are the same devices in the same order: charge injection is equal p to n.
@@ -65,11 +65,16 @@ XdnN sn dacnb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * sense caps 0.2 pF (11.55u square), bottom plate on the outputs
 XcmsP cmfb outp cap_cmim w=11.55u l=11.55u
 XcmsN cmfb outn cap_cmim w=11.55u l=11.55u
-* refresh caps 0.05 pF (5.77u square), bottom plate (ra) on the output side
-XcmrP rbp rap cap_cmim w=5.77u l=5.77u
-XcmrN rbn ran cap_cmim w=5.77u l=5.77u
+* refresh caps 0.2 pF (11.55u square, equal to the sense caps), bottom plate (ra) on the output side.
+* Equal to the sense cap, each p2 halves the error of the offset stored on the sense caps (0.05 pF took
+* a fifth); with the OTA's CM out of range (outputs at a rail, the loop open) each p2 moves cmfb by
+* 2 Cr / (2 Cs + 2 Cr + 1.8 pF of share gates), 15 % of its error where 0.05 pF moved 4 %: 0.05 pF held a
+* start from outputs at 0 V with cmfb at VDD for 35 to 40 clocks at ss_cold (design review M2, bench startup).
+XcmrP rbp rap cap_cmim w=11.55u l=11.55u                   ; refresh 0.2 pF: a start within half of mod_dc's 64-clock lead-in
+XcmrN rbn ran cap_cmim w=11.55u l=11.55u                   ; matched
 * refresh switches: transmission gates for nodes at 0.3..0.8 V (vcmo, cmref, outputs, cmfb);
-* NMOS L = 0.5u and PMOS L = 0.3u for low Vt at ss_cold; 50 fF through <= 40 kOhm settles in 2 ns.
+* NMOS L = 0.5u and PMOS L = 0.3u for low Vt at ss_cold; 0.2 pF through <= 40 kOhm settles in 8 ns
+* (30 time constants in a 240 ns phase), so the switches keep their size and charge injection.
 * p1: ra to vcmo, rb to cmref
 Xr1nP rap p1  vcmo  vss sg13_lv_nmos w=1u l=0.5u
 Xr1pP rap p1b vcmo  vdd sg13_lv_pmos w=1u l=0.3u

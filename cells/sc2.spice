@@ -4,7 +4,7 @@
 * x1p through bootsw (outside, in integ2); sump floats. In p2 tpp goes to sump, and in p2d the
 * two bottom plates are shorted p to n and tied to vcmo (no DAC), so each moves by -x1/2:
 * x2 += (Cs2/Ci2) x1,
-* k2 = 0.4. SC-CMFB as in sc1: 0.2 pF sense, 0.05 pF refresh between vcmo and cmref.
+* k2 = 0.4. SC-CMFB as in sc1: 0.2 pF sense, 0.2 pF refresh between vcmo and cmref.
 * Capacitors are 0.2 pF cap_cmim units (11.55u square), separate instances (common centroid):
 * Cs2 = 2 units, Ci2 = 5 units a side. Both sides are the same devices in the same order.
 * Unused here: p1d p1db (the bootsw outside takes them).
@@ -59,10 +59,11 @@ XvnP sn p2db vcmo vdd sg13_lv_pmos w=2u l=0.3u
 * sense caps 0.2 pF (11.55u square), bottom plate on the outputs
 XcmsP cmfb outp cap_cmim w=11.55u l=11.55u
 XcmsN cmfb outn cap_cmim w=11.55u l=11.55u
-* refresh caps 0.05 pF (5.77u square), bottom plate (ra) on the output side
-XcmrP rbp rap cap_cmim w=5.77u l=5.77u
-XcmrN rbn ran cap_cmim w=5.77u l=5.77u
-* refresh switches: transmission gates (NMOS L = 0.5u, PMOS L = 0.3u), 50 fF settles in 2 ns.
+* refresh caps 0.2 pF (11.55u square), equal to the sense caps as in sc1: each p2 halves the error of
+* the offset stored on the sense caps (0.05 pF took a fifth a clock; design review M2, bench startup)
+XcmrP rbp rap cap_cmim w=11.55u l=11.55u                   ; refresh 0.2 pF, as sc1
+XcmrN rbn ran cap_cmim w=11.55u l=11.55u                   ; matched
+* refresh switches: transmission gates (NMOS L = 0.5u, PMOS L = 0.3u), 0.2 pF settles in 8 ns.
 * p1: ra to vcmo, rb to cmref
 Xr1nP rap p1  vcmo  vss sg13_lv_nmos w=1u l=0.5u
 Xr1pP rap p1b vcmo  vdd sg13_lv_pmos w=1u l=0.3u

@@ -296,8 +296,8 @@ proc draw_sc1 {} {
     set x [expr {$x0 + 7 * $px + 4.0}]
     set x [mim XcmsP cmfb outp 11.55 $x]
     set x [mim XcmsN cmfb outn 11.55 $x]
-    set x [mim XcmrP rbp  rap  5.77  $x]
-    set x [mim XcmrN rbn  ran  5.77  $x]
+    set x [mim XcmrP rbp  rap  11.55 $x]
+    set x [mim XcmrN rbn  ran  11.55 $x]
     # p1 reset and p2 transfer switches, p and n side by side
     set x [mos XtrP  nmos tpp p1    vcmx  vss 4  0.5  2 $x]
     set x [mos XtrN  nmos tpn p1    vcmx  vss 4  0.5  2 $x]
