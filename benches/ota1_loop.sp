@@ -4,10 +4,12 @@ ota1_loop: ota1 with the first integrator's capacitors frozen in each phase, dif
 * sc1 is written at the same time by another designer, so its capacitors are modelled here with
 * bench-side ideal capacitors of sc1's values (architecture, section 3):
 *   p2: Cs1 2 pF from each summing node to its bottom plate (at a reference: AC ground), Ci1 8 pF from
-*       the summing node to its output; output load: CMFB caps 0.25 pF (0.2 sense + 0.05 refresh) to
-*       cmfb, 20 fF wire, 0.16 pF bottom-plate parasitic of Ci1 (2 % of 8 pF, on the output side).
+*       the summing node to its output; output load: CMFB caps 0.4 pF (0.2 sense + 0.2 refresh, the
+*       refresh caps raised from 0.05 pF for the start-up, design review M2) to cmfb, 20 fF wire,
+*       0.16 pF bottom-plate parasitic of Ci1 (2 % of 8 pF, on the output side).
 *   p1: Cs1 disconnected; Ci1 8 pF; output load: Cs2 0.4 pF and summer 0.48 pF (each taken to AC ground,
-*       the heavier case), CMFB 0.25 pF to cmfb, 20 fF wire, bottom-plate parasitics 0.16 + 0.008 + 0.01 pF.
+*       the heavier case), CMFB 0.25 pF to cmfb (in p1 only the 0.2 pF sense cap is on the output: the
+*       heavier case), 20 fF wire, bottom-plate parasitics 0.16 + 0.008 + 0.01 pF.
 * DC paths open at AC (design review R4): each summing node has 1 GH to vcmx; cmfb is driven by an ideal
 * CM loop, cmfb = cmref + 30 (output CM - vcmo) clamped to 0..0.8 V, through 1 GH.
 * Loop gain: Tian's double injection (Middlebrook's general form), in differential mode. The loop is
@@ -42,8 +44,8 @@ Vbpp2 bpp2 0 dc 0 ac 0
 Vbpn2 0 bpn2 dc 0 ac 0
 Cip2 sump2 outp2 8p
 Cin2 sumn2 outn2 8p
-Cfp2 outp2 cmfb2 0.25p
-Cfn2 outn2 cmfb2 0.25p
+Cfp2 outp2 cmfb2 0.4p
+Cfn2 outn2 cmfb2 0.4p
 Cwp2 outp2 0 0.18p
 Cwn2 outn2 0 0.18p
 Bc2 cmd2 0 V = max(0, min(0.8, v(cmref2) + 30*((v(outp2)+v(outn2))/2 - v(vcmo2))))

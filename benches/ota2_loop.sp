@@ -5,8 +5,9 @@ ota2_loop: ota2 with the second integrator's capacitors frozen in each phase, di
 * bottom-plate loads are integ2's estimates (20 fF on each summing node; 44 fF on each output: 20 fF wire,
 * 20 fF of Ci2's bottom plate, 4 fF of the CMFB sense cap's).
 *   p2: Cs2 0.4 pF from each summing node to its bottom plate (tied to vcmo by sc2's p2d switches: AC
-*       ground), Ci2 1.0 pF from the summing node to its output; output load: CMFB caps 0.25 pF (0.2 sense
-*       + 0.05 refresh) to cmfb, 44 fF. The summer does not load x2 in p2 (its bottom plates are on vcmo).
+*       ground), Ci2 1.0 pF from the summing node to its output; output load: CMFB caps 0.4 pF (0.2 sense
+*       + 0.2 refresh, raised from 0.05 pF for the start-up, design review M2) to cmfb, 44 fF. The summer
+*       does not load x2 in p2 (its bottom plates are on vcmo).
 *   p1: Cs2 disconnected; Ci2 1.0 pF; output load: the summer's x2 branch, 0.6 pF whose far plate is the
 *       summer's floating top plate (0.6 pF in series with about 0.58 pF to AC ground; the heavier case
 *       is taken, 0.6 pF to AC ground) and its bottom plate 12 fF, CMFB 0.25 pF to cmfb (in p1 only the
@@ -49,8 +50,8 @@ Cwsp2 sump2 0 20f
 Cwsn2 sumn2 0 20f
 Cip2 sump2 outp2 1p
 Cin2 sumn2 outn2 1p
-Cfp2 outp2 cmfb2 0.25p
-Cfn2 outn2 cmfb2 0.25p
+Cfp2 outp2 cmfb2 0.4p
+Cfn2 outn2 cmfb2 0.4p
 Cwp2 outp2 0 44f
 Cwn2 outn2 0 44f
 Bc2 cmd2 0 V = max(0, min(0.8, v(cmref2) + 30*((v(outp2)+v(outn2))/2 - v(vcmo2))))

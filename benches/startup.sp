@@ -9,11 +9,12 @@ startup: both integrators' SC-CMFB start-up from adverse initial conditions, 1 u
 * Supply, references and input ramp together over tramp (the bridge is ratiometric); the clock and v
 * swing 0 to the supply from t = 0, so the clock runs through the ramp. Input +FS with v = 1 moves no
 * net charge (integ1_step's ordinary clocks), so x1 and x2 stay near zero differential.
-* Printed: startupN_clocks_IC_1us (N = 1 for ota1 on x1, 2 for ota2 on x2; IC = ic1, ic2) = the clocks from the end
-* of the ramp until the output CM, sampled 5 ns before p1 falls, stays within 20 mV of the benign
-* copy's level (0 when it already is at the first sample after the ramp; the clocks simulated after
-* the ramp, clocks_after_ramp, when it is still outside at the last sample). Beside them the levels.
-* startupN_clocks_1us: the longest of the benign, ic1 and ic2 starts (the rows ota1_startup, ota2_startup).
+* Printed: startupN_clocks_IC_1us (N = 1 for ota1 on x1, 2 for ota2 on x2; IC = ic1, ic2) = the
+* clocks from the end of the ramp until the output CM, sampled 5 ns before p1 falls, stays within
+* 20 mV of the benign copy's level (0 when it already is at the first sample after the ramp; the clocks
+* simulated after the ramp, clocks_after_ramp, when it is still outside at the last sample). Beside
+* them the levels. startupN_clocks_1us: the longest of the benign, ic1 and ic2 starts (the rows
+* ota1_startup, ota2_startup).
 .param tclk=488.28125n
 .param tramp=1u
 * clocks simulated after the end of the ramp; the benign level is the mean of the last 8 samples

@@ -70,7 +70,7 @@ XcmsN cmfb outn cap_cmim w=11.55u l=11.55u
 * a fifth); with the OTA's CM out of range (outputs at a rail, the loop open) each p2 moves cmfb by
 * 2 Cr / (2 Cs + 2 Cr + 1.8 pF of share gates), 15 % of its error where 0.05 pF moved 4 %: 0.05 pF held a
 * start from outputs at 0 V with cmfb at VDD for 35 to 40 clocks at ss_cold (design review M2, bench startup).
-XcmrP rbp rap cap_cmim w=11.55u l=11.55u                   ; refresh 0.2 pF: a start within half of mod_dc's 64-clock lead-in
+XcmrP rbp rap cap_cmim w=11.55u l=11.55u                   ; refresh 0.2 pF: start within 32 clocks (M2)
 XcmrN rbn ran cap_cmim w=11.55u l=11.55u                   ; matched
 * refresh switches: transmission gates for nodes at 0.3..0.8 V (vcmo, cmref, outputs, cmfb);
 * NMOS L = 0.5u and PMOS L = 0.3u for low Vt at ss_cold; 0.2 pF through <= 40 kOhm settles in 8 ns
