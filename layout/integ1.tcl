@@ -2,7 +2,8 @@
 # Devices come from the kit's Magic generators (sg13g2::*); placement and wires are explicit here.
 # Run from the project root (writes build/layout/CELL.gds and CELL.mag):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ1.tcl
-# Environment: INTEG1_CELLS = "bootsw sc1 ota1" (default all) picks the cells drawn.
+# Environment: INTEG1_CELLS = "bootsw sc1 ota1" (the default) picks the leaves drawn; INTEG1_CELLS=integ1
+# draws the top cell alone, in a second run, on the leaves' GDS.
 #
 # Wiring plan of every cell, one rule for all nets:
 # - devices stand in rows with their diffusion's lower edge on the row's base line; each
@@ -526,6 +527,96 @@ proc draw_ota1 {} {
     }
     risers
     cell_end ota1
+}
+
+# =====================================================================================================
+# integ1 (cells/integ1.spice): the top cell, drawn in a run of its own (INTEG1_CELLS=integ1) on the
+# leaves' GDS as written, read back whole ('gds readonly'), so that integ1.gds carries the leaves
+# exactly (a second 'gds write' of a cell in one Magic session loses the rppd's pSD, docs/failures.md).
+# The leaves stand in one row with their lower edges on one line: the two bootstrapped switches (p,
+# then n: the same cell, the same orientation, side by side), sc1, ota1. Wiring, the leaves' own rule
+# one level up: each leaf port's Metal2 track (found by its label) runs out of the leaf to the left,
+# to its own Metal3 riser in the gap left of the leaf; the risers fall to a channel under the row, one
+# Metal2 track per net of the parent. The channel is mirrored (p nets above, n nets below, the summing
+# nodes each between a supply and its own output), and the two tracks of each p/n pair span the same
+# x range, so both halves carry the same wire. Every parent port is labelled on its channel track, the
+# inner nets (sump sumn cmfb cmref) too, without a port.
+# =====================================================================================================
+proc draw_integ1 {} {
+    gds readonly true
+    foreach c {bootsw sc1 ota1} {
+        if {[cellname list exists $c]} { error "integ1 is drawn in a run of its own (INTEG1_CELLS=integ1)" }
+        gds read $c.gds
+        # the leaf's extent and its ports' tracks: a port label spans 0.6 um from its track's left end
+        load $c
+        select top cell
+        set bbox($c) [box values]
+        foreach p [split [dict get {bootsw {in out ctl ctlb vdd vss} ota1 {inp inn outp outn cmfb cmref ib vdd vss}
+                                    sc1 {sp sn vrefp vrefn vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb
+                                         dacn dacnb sump sumn outp outn cmfb vdd vss}} $c]] {
+            if {$p eq ""} continue
+            findlabel $p
+            lassign [box values] lx ly ux uy
+            set pin($c,$p) [list $lx [expr {($ly + $uy) / 2.0}]]
+        }
+    }
+    cell_begin integ1
+    set sc1map {}
+    foreach p {sp sn vrefp vrefn vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+               sump sumn outp outn cmfb vdd vss} { lappend sc1map $p $p }
+    # instance, cell, {leaf port -> parent net} as in cells/integ1.spice
+    set insts [list \
+        xbsp bootsw {in vinp out sp ctl p1d ctlb p1db vdd vdd vss vss} \
+        xbsn bootsw {in vinn out sn ctl p1d ctlb p1db vdd vdd vss vss} \
+        xsc  sc1    $sc1map \
+        xota ota1   {inp sumn inn sump outp outp outn outn cmfb cmfb cmref cmref ib ib vdd vdd vss vss}]
+    # channel order, top to bottom: p nets, shared nets, n nets mirrored
+    set order {vinp sp outp sump vdd cmref cmfb ib vcmx vcmo vrefp vrefn p1 p1b p1d p1db p2 p2b p2d
+               p2db dacp dacpb dacn dacnb vss sumn outn sn vinn}
+    set ports {vinp vinn sp sn vrefp vrefn vcmx vcmo ib p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb
+               dacn dacnb outp outn vdd vss}
+    set i 0
+    foreach n $order { set ty($n) [expr {-1.5 - 0.6 * $i}]; incr i }
+    # place the leaves, each right of its riser column
+    set x 0.0
+    foreach {inst cell map} $insts {
+        lassign $bbox($cell) bl bb br bt
+        set np [expr {[llength $map] / 2}]
+        set ox [g [expr {$x + 1.0 + 0.6 * $np + 3.0 - $bl}]]
+        set oy [g [expr {-$bb}]]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent ${ox}um ${oy}um
+        identify $inst
+        # risers: the k-th port of the leaf at 1.0 + 0.6 k left of the leaf's edge
+        set k 0
+        foreach {lp net} $map {
+            lassign $pin($cell,$lp) px py
+            set rx [expr {$ox + $bl - 1.0 - 0.6 * $k}]
+            set ry [expr {$oy + $py}]
+            rect metal2 [expr {$rx - 0.3}] [expr {$ry - 0.15}] [expr {$ox + $px + 0.6}] [expr {$ry + 0.15}]
+            cut via2 $rx $ry
+            rect metal3 [expr {$rx - 0.15}] [expr {$ty($net) - 0.16}] [expr {$rx + 0.15}] [expr {$ry + 0.16}]
+            cut via2 $rx $ty($net)
+            lappend xs($net) $rx
+            incr k
+        }
+        set x [expr {$ox + $br + 10.0}]
+    }
+    # the channel's tracks; a p/n pair's two tracks span the same x range
+    foreach {a b} {vinp vinn sp sn sump sumn outp outn} {
+        set xs($a) [concat $xs($a) $xs($b)]
+        set xs($b) $xs($a)
+    }
+    foreach n $order {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs($n)] - 0.3}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs($n)] + 0.3, $x1 + 0.6)}]
+        rect metal2 $x1 [expr {$ty($n) - 0.15}] $x2 [expr {$ty($n) + 0.15}]
+        box [g $x1]um [g [expr {$ty($n) - 0.15}]]um [g [expr {$x1 + 0.6}]]um [g [expr {$ty($n) + 0.15}]]um
+        label $n c metal2
+        set idx [lsearch $ports $n]
+        if {$idx >= 0} { port make [expr {$idx + 1}] }
+    }
+    cell_end integ1
 }
 
 set cells {bootsw sc1 ota1}
