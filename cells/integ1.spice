@@ -13,11 +13,4 @@ xsc sp sn vrefp vrefn vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb
 + sump sumn outp outn cmfb vdd vss sc1
 * OTA: inn is sump, inp is sumn, so Ci1 from sump to outp closes a negative loop
 xota sumn sump outp outn cmfb cmref ib vdd vss ota1
-* estimated wire and bottom-plate loads (removed once drawn and extracted)
-cwsp sp vss 60f
-cwsn sn vss 60f
-cwop outp vss 184f
-cwon outn vss 184f
-cwsump sump vss 20f
-cwsumn sumn vss 20f
 .ends integ1

@@ -451,3 +451,25 @@ that precede it; the remaining design lever is the input switch's turn-on, where
   only brought the gain down to 62 dB. Fix: the planted fault halves the summer's x1 branch (4 of its 8
   units a side), which the model takes from summer_gain: 43.1 dB at tt, 39.0 at ss_cold, 42.9 at
   ff_hot on a patched copy (`signoff sim signoff/gridsense.toml model --corner C`).
+
+## Issue 13: the first integrator drawn whole (the integ1 top cell)
+Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ1.toml` and
+`signoff sim signoff/integ1.toml integ1_step --corner C` (2026-12-24).
+- **The top cell's LVS found no rppd** ("rppd: 0 in the layout, 2 in the schematic"; ota1 alone
+  matched). Cause: in one Magic session only the first `gds write` that holds the kit's rppd cell
+  gives it its pSD (14/0); integ1.gds, written after ota1.gds, had none there, and without pSD
+  Magic extracts no rppd (writing ota1 twice in one run shows it: the second GDS has no pSD in
+  rppd_Y22449). Fix: the top cell is drawn in a second Magic run (INTEG1_CELLS=integ1) that reads
+  the leaves' GDS as written (`gds readonly true`); layout/integ1.mk runs both.
+- **LVS of the top cell: "the schematic holds ideal elements, which can't be drawn: cwsp, cwsn,
+  cwop, cwon, cwsump and 1 more".** Cause: cells/integ1.spice still carries the parent's estimated
+  wire loads, which a drawn parent loses (architecture section 3). Open on branch integ1top: those
+  lines are branch drawn's change, to be merged by hand. With all six taken out (uncommitted, for
+  one run) the top cell matched: 119 devices and 25 ports. The drawn wiring between the leaves is
+  far above the 20 fF estimates: the top cell adds about 190 fF to sump and 179 fF to sumn, 87 fF of
+  sump-outp coupling (pex, build/signoff/integ1/netlists/integ1.spice against the leaves').
+- **The settling row is not measured on the top cell.** `signoff sim signoff/integ1.toml integ1_step
+  --corner tt` prints settle_ns and then "row integ1_settling_extracted, not measured: the row is
+  about sc1, and bench integ1_step holds only integ1". Cause: the locked row names cell = "sc1";
+  with the top cell listed, the bench holds the extracted integ1 (flat), not sc1. Open: the locked
+  file is the lead's.
