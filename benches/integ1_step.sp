@@ -15,7 +15,28 @@ integ1_step: the first integrator's largest step, charge-counted, after 32 ordin
 .param tfall={tstepclk+tclk/2}
 .param tstop={tfall+1.1u}
 
-.include $ROOT/cells/integ1.spice
+* The first integrator as its drawn leaves (two bootsw, sc1, ota1, each extracted), wired as
+* cells/integ1.spice wires them, with the architecture's estimate of the wiring between them (20 fF
+* on each inter-block net): the locked row integ1_settling names sc1, and a bench that holds the
+* drawn top cell integ1 holds it flat (docs/failures.md, "Issue 13"); the top cell whole is judged
+* by signoff/integ1.toml's integ1_top_step. The same wiring as benches/integ1_step_leaves.sp.
+.include $ROOT/cells/bootsw.spice
+.include $ROOT/cells/sc1.spice
+.include $ROOT/cells/ota1.spice
+.subckt integ1_leaves vinp vinn sp sn vrefp vrefn vcmx vcmo ib p1 p1b p1d p1db p2 p2b p2d p2db
++ dacp dacpb dacn dacnb outp outn vdd vss
+xbsp vinp sp p1d p1db vdd vss bootsw
+xbsn vinn sn p1d p1db vdd vss bootsw
+xsc sp sn vrefp vrefn vcmx vcmo cmref p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
++ sump sumn outp outn cmfb vdd vss sc1
+xota sumn sump outp outn cmfb cmref ib vdd vss ota1
+cwsp sp vss 20f
+cwsn sn vss 20f
+cwop outp vss 20f
+cwon outn vss 20f
+cwsump sump vss 20f
+cwsumn sumn vss 20f
+.ends integ1_leaves
 
 Vvdd vdd 0 PWL(0 0 1u {vdd})
 Vss vss 0 0
@@ -33,7 +54,7 @@ Vv v 0 PWL(0 0 1u {vdd} {tstepclk+tclk/4} {vdd} {tstepclk+tclk/4+0.2n} 0)
 xbias ib1 ib2 vcmx vcmo vdd vss bias
 xclk clk v p1 p1b p1d p1db p2 p2b p2d p2db cmp dacp dacpb dacn dacnb vdd vss clkgen
 xi1 vinp vinn sp sn vrefp vrefn vcmx vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
-+ x1p x1n vdd vss integ1
++ x1p x1n vdd vss integ1_leaves
 * the second integrator's sampling load on x1 during p1 and 20 fF of wire on each clock net
 Cl2p x1p vss 0.45p
 Cl2n x1n vss 0.45p

@@ -108,6 +108,9 @@ foreach l $lines {
     } elseif {[regexp {^X\S+\s+\S+\s+\S+\s+\S+\s+rppd} $l]} {
         incr nres
     }
+    # a leaf's inner net inside the top cell (xota/gp) gets the schematic's hierarchical name
+    # (xota.gp), so a bench reaches it as v(xi1.xota.gp) on either netlist
+    if {![string match {[*]*} $l]} { set l [string map {/ .} $l] }
     puts $fo $l
 }
 close $fo

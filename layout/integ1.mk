@@ -19,8 +19,14 @@ integ1-png: integ1-layout
 # only, parallel devices merged (layout/extract.tcl); signoff takes them through the cells'
 # `extracted` key (signoff/integ1.toml, signoff/gridsense.toml). One Magic a cell.
 .PHONY: integ1-extract
-integ1-extract: integ1-layout
+integ1-extract: build/extracted_merged/stamp
+
+# rebuilt when a drawn cell, its schematic or a layout script changes
+build/extracted_merged/stamp: layout/integ1.tcl layout/extract.tcl layout/integ1.mk \
+		cells/bootsw.spice cells/sc1.spice cells/ota1.spice cells/integ1.spice $(wildcard layout/*.py)
+	$(MAKE) -f layout/integ1.mk integ1-layout
 	for c in bootsw sc1 ota1 integ1; do \
 	  EXTRACT_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null || exit 1; \
 	  test -s build/extracted_merged/$$c.spice || exit 1; \
 	done
+	touch $@

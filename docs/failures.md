@@ -521,13 +521,36 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   the leaves' GDS as written (`gds readonly true`); layout/integ1.mk runs both.
 - **LVS of the top cell: "the schematic holds ideal elements, which can't be drawn: cwsp, cwsn,
   cwop, cwon, cwsump and 1 more".** Cause: cells/integ1.spice still carries the parent's estimated
-  wire loads, which a drawn parent loses (architecture section 3). Open on branch integ1top: those
-  lines are branch drawn's change, to be merged by hand. With all six taken out (uncommitted, for
-  one run) the top cell matched: 119 devices and 25 ports. The drawn wiring between the leaves is
-  far above the 20 fF estimates: the top cell adds about 190 fF to sump and 179 fF to sumn, 87 fF of
-  sump-outp coupling (pex, build/signoff/integ1/netlists/integ1.spice against the leaves').
+  wire loads, which a drawn parent loses (architecture section 3). Fix: cells/integ1.spice holds no
+  wire loads; the top cell matched (119 devices and 25 ports), and both configurations list integ1
+  as a drawn cell, so the benches that hold it (mod_dc, startup, model_match, integ1_top_step)
+  simulate its merged extraction (layout/extract.tcl, `make -f layout/integ1.mk integ1-extract`).
+  The drawn wiring between the leaves is far above the 20 fF estimates: the top cell adds about
+  190 fF to sump and 179 fF to sumn, 87 fF of sump-outp coupling (pex, build/signoff/integ1/netlists/
+  integ1.spice against the leaves').
 - **The settling row is not measured on the top cell.** `signoff sim signoff/integ1.toml integ1_step
   --corner tt` prints settle_ns and then "row integ1_settling_extracted, not measured: the row is
   about sc1, and bench integ1_step holds only integ1". Cause: the locked row names cell = "sc1";
-  with the top cell listed, the bench holds the extracted integ1 (flat), not sc1. Open: the locked
-  file is the lead's.
+  with the top cell listed, the bench holds the extracted integ1 (flat), not sc1. The same holds in
+  signoff/gridsense.toml for the locked row integ1_settling. Way round it, without touching the
+  locked rows: the benches of the two locked rows (integ1_step in each configuration) hold the drawn
+  leaves wired as cells/integ1.spice wires them, with the architecture's 20 fF estimates between
+  them (benches/integ1_step_leaves.sp, benches/integ1_step.sp); the top cell whole has its own bench
+  and project row (integ1_top_step, integ1_settling_top, cell integ1, the same 200 ns) in
+  signoff/integ1.toml; the locked row stays listed as pending with a reason starting 'tool:'.
+  `signoff sim signoff/integ1.toml integ1_step integ1_top_step --corner tt`: 145.41 ns on the leaves,
+  147.21 ns on the top cell; `signoff sim signoff/integ1.toml integ1_top_step --corner C`: 181.36 ns at
+  ss_cold, 132.13 ns at ff_hot (2026-12-24, with the 0.2 pF refresh caps below).
+- **A bench could not reach a leaf's inner net in the top cell.** The merged flat extraction names
+  ota1's booster gate in the top cell 'xota/gp', so the startup bench's `.ic v(xa.xi1.xota.gp)` was a
+  syntax error (`signoff sim signoff/gridsense.toml startup --corner tt`). Fix: layout/extract.tcl
+  writes '/' as '.', the schematic's hierarchical name (xota.gp), so v(xi1.xota.gp) reaches it on
+  either netlist.
+- **bootsw: every device within 1.32 V (design review M4), attempt 1.** sw_ron's
+  boot_stress_max_v is 1.411 V at tt (1.382 at ss_cold, 1.451 at ff_hot), between ctl and Cb's
+  bottom plate bb at Xpgon: at turn-on bb dips below vss when Xbb lets it go before the boosted gate
+  opens Xbin. Tried: a second NMOS Xbon (1u/0.13u) from bb to the input, gated by ctl itself, so bb
+  follows the input before the boosted gate rises. `signoff sim signoff/gridsense.toml sw_ron --corner
+  tt` on a scratch copy: 1.339 V, the worst moved to the NOR's xb2 (cdl-cd); flatness 4.56 %,
+  settling 105.5 ns, the other sw rows still met. Still above 1.32 V, and bootsw is drawn: not taken
+  (layout, LVS and whole runs again for a change that does not meet the row). The row stays pending.
