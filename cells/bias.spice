@@ -1,4 +1,5 @@
-* bias: constant-gm reference on rppd with start-up, and the CM references of gridsense_modulator.
+* bias: constant-gm current reference with start-up, and the CM references (gridsense_modulator)
+*
 * Core: NMOS pair 1:8 in weak/moderate inversion over a PMOS 1:1 mirror, I = n (kT/q) ln 8 / R plus a
 * moderate-inversion term. ib1 sinks 4.5 uA out of ota1's ib pin, ib2 2.55 uA out of ota2's (tt).
 * The 8x device and both output sinks are cascoded from one gate (vc), so their drains no longer follow
@@ -28,19 +29,20 @@ XMko1 ib1  vc   o1  vss sg13_lv_nmos w=20u l=2u ng=2     ; cascode of XMo1: 0.09
 XMo1  o1   vn   vss vss sg13_lv_nmos w=20u l=2u ng=2     ; ib1 out of ota1's ib, 1 unit
 XMko2 ib2  vc   o2  vss sg13_lv_nmos w=10.8u l=2u        ; cascode of XMo2
 XMo2  o2   vn   vss vss sg13_lv_nmos w=10.8u l=2u        ; ib2 out of ota2's ib: 0.54 unit, the ib2/ib1 ratio ota2 was sized with
-* ---- CM references: ratiometric rppd divider, twelve equal units, 2.5 uA at 1.2 V ----
-XRd1  vdd  d1   vss rppd w=0.5u l=77u                    ; units 1..6 above vcmo: vcmo = VDD/2
-XRd2  d1   d2   vss rppd w=0.5u l=77u                    ; unit (equal units match in ratio)
-XRd3  d2   d3   vss rppd w=0.5u l=77u                    ; unit
-XRd4  d3   d4   vss rppd w=0.5u l=77u                    ; unit
-XRd5  d4   d5   vss rppd w=0.5u l=77u                    ; unit
-XRd6  d5   vcmo vss rppd w=0.5u l=77u                    ; unit
-XRd7  vcmo d7   vss rppd w=0.5u l=77u                    ; units 7..9 between vcmo and vcmx
-XRd8  d7   d8   vss rppd w=0.5u l=77u                    ; unit
-XRd9  d8   vcmx vss rppd w=0.5u l=77u                    ; unit
-XRd10 vcmx d10  vss rppd w=0.5u l=77u                    ; units 10..12 below vcmx: VDD/4
-XRd11 d10  d11  vss rppd w=0.5u l=77u                    ; unit
-XRd12 d11  vss  vss rppd w=0.5u l=77u                    ; unit
+* ---- CM references: ratiometric rppd divider, twelve equal units, about 7.4 uA at 1.2 V ----
+XRd1  vdd  d1   vss rppd w=0.5u l=26u                    ; units 1..6 above vcmo: vcmo = VDD/2; 26u: vcmx 30 kOhm, vcmo 40 kOhm,
+*                                                          so the integrators' start-up charge leaves them within 32 clocks (M2)
+XRd2  d1   d2   vss rppd w=0.5u l=26u                    ; unit (equal units match in ratio)
+XRd3  d2   d3   vss rppd w=0.5u l=26u                    ; unit
+XRd4  d3   d4   vss rppd w=0.5u l=26u                    ; unit
+XRd5  d4   d5   vss rppd w=0.5u l=26u                    ; unit
+XRd6  d5   vcmo vss rppd w=0.5u l=26u                    ; unit
+XRd7  vcmo d7   vss rppd w=0.5u l=26u                    ; units 7..9 between vcmo and vcmx
+XRd8  d7   d8   vss rppd w=0.5u l=26u                    ; unit
+XRd9  d8   vcmx vss rppd w=0.5u l=26u                    ; unit
+XRd10 vcmx d10  vss rppd w=0.5u l=26u                    ; units 10..12 below vcmx: VDD/4
+XRd11 d10  d11  vss rppd w=0.5u l=26u                    ; unit
+XRd12 d11  vss  vss rppd w=0.5u l=26u                    ; unit
 XCx   vcmx vss  cap_cmim w=57.7u l=57.7u                 ; 5 pF decoupling of vcmx; bottom plate (MINUS) on vss, top plate on vcmx
 XCo   vcmo vss  cap_cmim w=57.7u l=57.7u                 ; 5 pF decoupling of vcmo; bottom plate on vss
 .ends bias

@@ -554,3 +554,10 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   tt` on a scratch copy: 1.339 V, the worst moved to the NOR's xb2 (cdl-cd); flatness 4.56 %,
   settling 105.5 ns, the other sw rows still met. Still above 1.32 V, and bootsw is drawn: not taken
   (layout, LVS and whole runs again for a change that does not meet the row). The row stays pending.
+- **What the drawn integrator costs a whole run.** `signoff sim signoff/gridsense.toml mod_dc --corner
+  tt --at nclk=16 --samples 0 -j 1`, with and without `--schematic` (both at once, 2026-12-24, 8
+  clocks of ramp and 16 of conversion; too few clocks for the bench's figures, which it reports as not
+  measured): the extracted integ1 72277 iterations, 24184 points, 1273 equations, 84.7 s; the
+  schematic 72428 iterations, 24317 points, 1233 equations, 79.7 s. So the drawn cells cost about 6 %
+  more a run, not more iterations; an earlier `make sim` that seemed three times slower ran beside
+  other runs on a loaded machine (64 clocks in 13 minutes), so its seconds were not a measure.
