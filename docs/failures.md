@@ -561,3 +561,43 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   schematic 72428 iterations, 24317 points, 1233 equations, 79.7 s. So the drawn cells cost about 6 %
   more a run, not more iterations; an earlier `make sim` that seemed three times slower ran beside
   other runs on a loaded machine (64 clocks in 13 minutes), so its seconds were not a measure.
+
+## Issue 13: start-up of the SC-CMFB (design review M2)
+
+- **Both integrators took 35 to 36 clocks to start at tt.** `signoff sim signoff/gridsense.toml
+  startup --corner tt` (drawn integ1, the 0.2 pF refresh caps, 2026-12-24): startup1_clocks_1us = 36
+  (ic1 36, ic2 32, benign 18), startup2_clocks_1us = 35, against the project rows' 32. Attempt 1 had
+  been the refresh caps, 0.05 -> 0.2 pF in sc1 and sc2 (the fourth landing's review saw 35 to 40 clocks
+  at ss_cold with 0.05 pF); alone it was not enough. Cause, from a private copy of that run's deck
+  holding only the ic1 chain (`ngspice -b` with the run's .spiceinit, 3.3 minutes): for the first 14
+  clocks the outputs stay near 0 V while ota1's cmref (about 45 pF of main-sink gates on a 2.1 uA
+  replica) falls from 0.636 V to within 20 mV of its 0.282 V; then x1's CM overshoots to 0.82 V, and the
+  charge both integrators built meanwhile pushes vcmx to 0.49 V and vcmo to 0.74 V through the bias
+  cell's divider (90 and 120 kOhm Thevenin, 5 pF each), which relaxes with a time constant of about 8
+  clocks; x1's CM follows vcmo within 5 to 15 mV. The divider, not the OTA, set the last 15 clocks.
+  Attempt 2, taken: the divider's twelve rppd units from l = 77u to 26u (30 and 40 kOhm Thevenin,
+  about 7.4 uA at 1.2 V; a private run with 4x stiffer gave one or two clocks more). `signoff sim
+  signoff/gridsense.toml startup --corner C -j 1` (2026-12-24, late): ota1 26 / 31 / 22 clocks and ota2
+  24 / 29 / 23 at tt / ss_cold / ff_hot, all within 32; `bias_start --corner tt`: bias_current
+  26.2 uA (at most 30; 21.3 before). ss_cold's 31 leaves one clock; the next lever is ota1's cmref
+  replica (its 45 pF settles on 2.1 uA), not touched.
+
+## Issue 13: the comparator's offset at every corner (design review M4)
+
+- **comp_offset_budget_corners missed at ff_hot: 3 sigma 33.2 mV of 30 samples** (sigma 10.9 mV; 5.9 at
+  tt, about 3.2 at ss_cold). The offset grows with the input pair's overdrive: at ff_hot and 1.32 V
+  the pair sees about 1 V of VSG through the 8u tail switch and the latch regenerates sooner, so the
+  pair integrates less before the cross-coupled devices take over. Three attempts on a scratch copy
+  (2026-12-24, late; `signoff sim signoff/gridsense.toml comp_offset --corner ff_hot --samples 30` and
+  `comp_timing --corner ss_cold`):
+  1. Cross-coupled pairs at 4x the area (PMOS 4u/0.26u ng=2, NMOS 2u/0.26u): comp_decision 1.682 ns,
+     kickback 4.37 mV at ss_cold, but the first eleven ff_hot samples spread as before (about 10 mV)
+     and sample 9 ended with v and vb both near 0.63 V (the SR latch held at mid-rail): rejected,
+     run stopped.
+  2. Tail switch halved (8u ng=2 -> 4u ng=1): 3 sigma 28.3 mV at ff_hot (sigma 9.32 mV), decision
+     1.648 ns and kickback 4.90 mV (at most 5) at ss_cold. Better, still missed, and the kickback
+     dummies' timing is left with 0.1 mV: not taken.
+  3. Tail switch at a quarter (2u ng=1): kickback 6.33 mV at ss_cold (at most 5), decision 1.755 ns:
+     rejected before an offset run.
+  The row stays pending. What is left: a wider or longer input pair (more input capacitance on the
+  summer's tops, so the summer's attenuation, kickback and whole runs again), or a preamplifier.
