@@ -7,8 +7,9 @@ OSR 128, for an 8 kHz band, with a +-0.5 V differential full scale from a 0.5 V 
 (`cells/`); the benches are plain ngspice decks (`benches/`). The sinc3 decimate-by-32 is synthesisable
 SystemVerilog (`rtl/sinc3.sv`), taken through the kit's OpenROAD flow (`flow/`); a real-number
 SystemVerilog model of the loop (`model/gridsense_model.sv`), with its parameters from the block
-benches at each corner, predicts the SNDR (`scripts/sndr.tcl`). The first integrator's leaves are drawn
-in Magic (`layout/integ1.tcl`) and signed off extracted by `signoff/integ1.toml`. The datasheet is
+benches at each corner, predicts the SNDR (`scripts/sndr.tcl`). The first integrator is drawn whole
+in Magic (`layout/integ1.tcl`: bootsw, sc1 and ota1, and the top cell that places and wires them) and
+signed off extracted by `signoff/integ1.toml`. The datasheet is
 `docs/datasheet.md`.
 
 ```
@@ -100,8 +101,8 @@ everything that failed stands on `signoff/pending`, which CI prints.
 - `benches/`: the decks and the Tcl command and post scripts that print the figures.
 - `signoff/`: the two configurations (gridsense: the whole modulator; integ1: the drawn first
   integrator), the locked limits' copies, the pending list.
-- `layout/`: the Magic Tcl script of the first integrator's leaves and its make file; the GDS is built,
-  never committed. `docs/integ1_layout.png` is drawn from it by layout/png.py.
+- `layout/`: the Magic Tcl script of the first integrator (its leaves and the top cell), the merged
+  extraction script and the make file; the GDS is built, never committed. `docs/integ1_layout.png` is drawn from it by layout/png.py.
 - `docs/review.md`: the design review's findings and the runs that answer them.
   `docs/failures.md`: each design failure met, with its cause and fix.
 - `tests/`: the project's own tests (`tests/run.tcl` is `make test`), their inputs in `tests/cases/`.
