@@ -1,4 +1,5 @@
 * sc1: first integrator's switches and capacitors, DAC and SC-CMFB (gridsense_modulator)
+*
 * Per side (p shown; n mirrors it): Cs1 = 2 pF from sp (bottom plate) to the top plate tpp;
 * Ci1 = 8 pF from outp (bottom plate) to sump. In p1 the top plate tpp is reset to vcmx while
 * sp samples the input through bootsw (outside, in integ1); the summing node sump floats (the OTA
@@ -66,10 +67,9 @@ XdnN sn dacnb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XcmsP cmfb outp cap_cmim w=11.55u l=11.55u
 XcmsN cmfb outn cap_cmim w=11.55u l=11.55u
 * refresh caps 0.2 pF (11.55u square, equal to the sense caps), bottom plate (ra) on the output side.
-* Equal to the sense cap, each p2 halves the error of the offset stored on the sense caps (0.05 pF took
-* a fifth); with the OTA's CM out of range (outputs at a rail, the loop open) each p2 moves cmfb by
-* 2 Cr / (2 Cs + 2 Cr + 1.8 pF of share gates), 15 % of its error where 0.05 pF moved 4 %: 0.05 pF held a
-* start from outputs at 0 V with cmfb at VDD for 35 to 40 clocks at ss_cold (design review M2, bench startup).
+* Equal to the sense cap, each p2 halves the error of the offset stored on the sense caps; with the
+* OTA's CM out of range (outputs at a rail, the loop open) each p2 moves cmfb by
+* 2 Cr / (2 Cs + 2 Cr + 1.8 pF of share gates), 15 % of its error (design review M2, bench startup).
 XcmrP rbp rap cap_cmim w=11.55u l=11.55u                   ; refresh 0.2 pF: start within 32 clocks (M2)
 XcmrN rbn ran cap_cmim w=11.55u l=11.55u                   ; matched
 * refresh switches: transmission gates for nodes at 0.3..0.8 V (vcmo, cmref, outputs, cmfb);

@@ -1,4 +1,5 @@
 * sc2: second integrator's switches and capacitors with SC-CMFB (gridsense_modulator)
+*
 * Per side (p shown; n mirrors it): Cs2 = 0.4 pF from sp (bottom plate) to the top plate tpp;
 * Ci2 = 1.0 pF from outp (bottom plate) to sump. In p1 tpp is reset to vcmx while sp samples
 * x1p through bootsw (outside, in integ2); sump floats. In p2 tpp goes to sump, and in p2d the
@@ -60,7 +61,7 @@ XvnP sn p2db vcmo vdd sg13_lv_pmos w=2u l=0.3u
 XcmsP cmfb outp cap_cmim w=11.55u l=11.55u
 XcmsN cmfb outn cap_cmim w=11.55u l=11.55u
 * refresh caps 0.2 pF (11.55u square), equal to the sense caps as in sc1: each p2 halves the error of
-* the offset stored on the sense caps (0.05 pF took a fifth a clock; design review M2, bench startup)
+* the offset stored on the sense caps, so ota2 starts within 32 clocks (design review M2, bench startup)
 XcmrP rbp rap cap_cmim w=11.55u l=11.55u                   ; refresh 0.2 pF, as sc1
 XcmrN rbn ran cap_cmim w=11.55u l=11.55u                   ; matched
 * refresh switches: transmission gates (NMOS L = 0.5u, PMOS L = 0.3u), 0.2 pF settles in 8 ns.

@@ -568,7 +568,8 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   startup --corner tt` (drawn integ1, the 0.2 pF refresh caps, 2026-12-24): startup1_clocks_1us = 36
   (ic1 36, ic2 32, benign 18), startup2_clocks_1us = 35, against the project rows' 32. Attempt 1 had
   been the refresh caps, 0.05 -> 0.2 pF in sc1 and sc2 (the fourth landing's review saw 35 to 40 clocks
-  at ss_cold with 0.05 pF); alone it was not enough. Cause, from a private copy of that run's deck
+  at ss_cold with 0.05 pF; with the outputs at a rail each p2 moved cmfb by 4 % of its error with
+  0.05 pF, by 15 % with 0.2 pF); alone it was not enough. Cause, from a private copy of that run's deck
   holding only the ic1 chain (`ngspice -b` with the run's .spiceinit, 3.3 minutes): for the first 14
   clocks the outputs stay near 0 V while ota1's cmref (about 45 pF of main-sink gates on a 2.1 uA
   replica) falls from 0.636 V to within 20 mV of its 0.282 V; then x1's CM overshoots to 0.82 V, and the
