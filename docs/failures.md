@@ -602,3 +602,15 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
      rejected before an offset run.
   The row stays pending. What is left: a wider or longer input pair (more input capacitance on the
   summer's tops, so the summer's attenuation, kickback and whole runs again), or a preamplifier.
+
+## Issue 13: whole runs on the drawn first integrator (design review M5)
+
+- **Whole runs with the drawn, extracted integ1, the 0.2 pF refresh caps and the stiffer CM divider**
+  (`signoff sim signoff/sim.toml mod_dc --corner C --samples 0 -j 1 [--at fs_in=X]`, six at once,
+  2026-12-24 late). tt, +0.5 FS: ended, 0.751953, 0.254 mW, 3101.5 iterations a clock, rejected_share
+  0.298, 3090 s. ss_cold at model_match's five inputs: -0.5, -0.25, +0.1 and +0.25 FS ended (0.250000,
+  0.375000, 0.548828, 0.625000; 3077 to 3082 iterations a clock, rejected_share 0.299, about 3000 s
+  each, no decision against the summer's sign), where the fourth landing's circuit stopped at all
+  four; +0.5 FS, which ended before, stopped at 170.4 us ('timestep too small' at vinp, a bootstrapped
+  switch's edge). So M5 stands: at ss_cold a whole run ends or stops by where the input puts the
+  bootstrapped switches' edges, not by a margin the deck has. Not mended here (issue 12).
