@@ -31,7 +31,7 @@
 *   ib1       a sink of ib1 out of ota1's ib pin (4.52 uA at tt, 3.08 at ss_cold, 7.23 at ff_hot: the
 *             bias cell's ib1 as cells/ota1.spice records it), ramped with the supply; a cascoded NMOS (XMko1/XMo1, L = 2u,
 *             weak inversion): about 50 MOhm (gm ro squared, by hand) and 20 fF of drain
-*   vcmx vcmo the rppd divider of twelve 40 kOhm units (77u x 0.5u at 260 ohm/sq): vdd - 6 units -
+*   vcmx vcmo the rppd divider of twelve 13.5 kOhm units (26u x 0.5u at 260 ohm/sq): vdd - 6 units -
 *             vcmo - 3 units - vcmx - 3 units - vss, each tap with its 5 pF cap_cmim
 * The corner's values are taken from vdd (1.2, 1.08, 1.32 V: tt, ss_cold, ff_hot), the one corner
 * quantity that a deck sees besides temp.
@@ -49,7 +49,7 @@
 .param er={1.25 * (kss ? 0.471n : (kff ? 0.353n : 0.403n))}
 .param rdrv={kss ? 1.26k : (kff ? 0.71k : 0.94k)}
 .param ib1={kss ? 3.08u : (kff ? 7.23u : 4.52u)}
-.param ru=40k
+.param ru=13.5k
 * ramp starts: p1 of clock k at t0 + k tclk; a PULSE's 50 % width is its flat top plus one ramp
 .param t2={t0 + o2}
 * the step clock is clock number 32 (the 33rd); its p2 rises at t2s and stays high
@@ -118,7 +118,10 @@ Vpf pf 0 {tfall}
 .save v(x1p) v(x1n) v(p2) v(xi1.sump) v(xi1.sumn) v(pv) v(pf)
 * reltol 1e-4 (from the configuration) for the 0.05 % band; Newton's absolute tolerances at 0.1 nA
 * and 10 uV and a 1e-15 C charge tolerance, as in integ1_step
-.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
+* rshunt 1 TOhm on every node: until the first p1 edge every phase is low and the sampled nodes (sp,
+* sn, the DAC and CMFB plates) are held only by capacitors and off devices; at ss_cold the top cell's
+* run collapsed its step at that edge (docs/failures.md, "Issue 13"). 1 TOhm against pF is seconds.
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e12
 .tran 0.1n {tstop} 0 0.5n
 
 .control

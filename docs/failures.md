@@ -614,3 +614,19 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   four; +0.5 FS, which ended before, stopped at 170.4 us ('timestep too small' at vinp, a bootstrapped
   switch's edge). So M5 stands: at ss_cold a whole run ends or stops by where the input puts the
   bootstrapped switches' edges, not by a margin the deck has. Not mended here (issue 12).
+
+## Issue 13: the top cell's settling run at ss_cold (CI run of 4d96ec1)
+
+- **integ1_settling_top not measured at ss_cold in CI.** The clean-clone CI run of 4d96ec1 (`bash
+  .ci/run`, 2026-12-25: 54 passed, 1 failed, 97.4 minutes) stopped integ1_top_step at ss_cold with
+  'timestep too small' at vrn#branch at 3.906 us, the first p1 edge, and `signoff sim
+  signoff/integ1.toml integ1_top_step --corner ss_cold` stopped there too on a fresh extraction (the
+  181.36 ns of the previous day came from the extraction before its inner nets were renamed; two
+  extractions list the same parasitic caps in a different order, so the matrix order moves between
+  builds). Cause: before the first p1 edge every phase is low and sp, sn, the DAC and CMFB plates hang
+  on capacitors and off devices only. Also found: the bench's CM divider still had the 40 kOhm units
+  of the bias cell before its divider was made stiffer (M2). Fix: the divider's units at 13.5 kOhm
+  (26u x 0.5u), and `rshunt=1e12` in benches/integ1_drive.inc. `signoff sim signoff/integ1.toml
+  integ1_top_step --corner C -j 1`: 147.128 / 181.174 / 132.042 ns at tt / ss_cold / ff_hot (181.175
+  at ss_cold on the CI run's own extraction); `integ1_step`: 145.34 / 177.399 / 131.064 ns. Not rerun
+  as a whole CI within this session (a run costs 97 minutes).
