@@ -31,34 +31,37 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 ## Results
 
 <!-- results:begin -->
-Schematic netlists with estimated wire loads, except where a row says extracted or model: the first
-integrator's leaves (bootsw, sc1, ota1) are drawn (layout/integ1.tcl, `signoff/integ1.toml`: zero DRC
-errors and an LVS match for each). The block, model and decimator figures are the worst of tt, ss_cold
-and ff_hot from `signoff sim signoff/gridsense.toml BENCH --corner C` runs of 2026-12-24, and the
-clean-clone CI run of 4f2e236 (`bash .ci/run`, 2026-12-24: 55 passed, 0 failed, 75.3 minutes, the
-sign-off runs SIGNOFF OPEN) gave the same figures (fixed seeds). The whole modulator (mod_dc) is not measured in CI: a whole
-run costs about 40 minutes of one thread and the locked rows need 43 of them, so CI cuts mod_dc at 6
-minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures below
-come from private whole runs of the committed deck (`ngspice -b` with signoff's corner headers) and are
-not signed off. The datasheet (docs/datasheet.md) has every row at every corner.
+Schematic netlists with estimated wire loads, except the first integrator, which is drawn whole
+(layout/integ1.tcl: bootsw, sc1, ota1 and the top cell; zero DRC errors and an LVS match for each)
+and simulated from its extraction in every bench that holds it. The figures are the worst of tt,
+ss_cold and ff_hot from the clean-clone CI run of 4d96ec1 (`bash .ci/run`, 2026-12-25: 54 passed, 1
+failed, 97.4 minutes: the top cell's settling run stopped at ss_cold; the bench was mended in 4997193
+and its rows below come from `signoff sim signoff/integ1.toml integ1_step integ1_top_step --corner C`
+of that commit, not from a second CI run). The whole modulator (mod_dc) is not measured in CI: a
+whole run costs about 50 minutes of one thread and the locked rows need 43 of them, so CI cuts mod_dc
+at 6 minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures
+below come from private whole runs of the committed circuit and are not signed off. The datasheet
+(docs/datasheet.md) has every row at every corner.
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7500 | tt | private whole runs only (fourth landing; 2026-12-24 again); not measured in CI |
-| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | 0.7480 | sample 6 (corners 0.7500) | private whole runs of the corners and samples 1 to 7 only (fourth landing); 23 samples not run |
-| Power, clock generator included (mod_dc) | <= 0.4 mW | 0.243 mW | tt | private whole run only |
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7520 | tt | private whole run on the drawn first integrator (2026-12-24 late); not measured in CI |
+| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | - | ss_cold | not measured: at ss_cold +0.5 FS stops at 170.4 us (four other inputs end); before the drawn integrator 0.7480 to 0.7520 at the corners and samples 1 to 7 (fourth landing) |
+| Power, clock generator included (mod_dc) | <= 0.4 mW | 0.254 mW | tt | private whole run only |
 | First OTA DC gain (ota1_dc) | >= 62 dB | 70.3 dB | ff_hot | met on the schematic |
-| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 70.1 deg | ff_hot | met on the schematic |
-| Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 74.8 deg | ff_hot | met on the schematic |
-| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 149.5 ns | ss_cold | met on the schematic |
-| The same, drawn and extracted (signoff/integ1.toml) | <= 200 ns | 143.1 ns at tt | tt | ss_cold and ff_hot stop at the first clock edge; bias and clkgen not drawn (pending) |
-| Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.31 / 0 us | ss_cold | met |
-| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 13.5 uVrms | ff_hot | met on the schematic |
-| Model SNDR, -6 dBFS 2.094 kHz sine, noise estimate injected (model) | >= 76 dB | 80.8 dB | ff_hot | met (model; 82.2 dB at tt, 82.7 at ss_cold) |
-| Model SNDR at typical, stretch (model) | >= 80 dB | 82.2 dB | tt | met (model) |
-| Largest in-band tone at 0.004 FS DC, stretch (model) | <= -90 dBFS | -98.0 dBFS | ff_hot | met (model) |
+| First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 66.5 deg | ff_hot | met on the schematic |
+| Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 77.0 deg | ff_hot | met on the schematic |
+| First integrator settling to 0.05 % (integ1_step) | <= 200 ns | 177.4 ns | ss_cold | met: drawn leaves extracted, bias and clkgen on their schematics |
+| The same, drawn and extracted (signoff/integ1.toml) | <= 200 ns | 177.4 ns | ss_cold | met on the drawn leaves; the top cell whole 181.2 ns (project row) |
+| Start-up of both CMFB loops after a 1 us ramp, adverse starts (startup) | <= 32 clocks | 31 | ss_cold | met (project rows); the 1 ms ramp not run |
+| Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.32 / 0 us | ss_cold | met |
+| In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 12.9 uVrms | ff_hot | met on the schematic |
+| Model SNDR, -6 dBFS 2.094 kHz sine, noise estimate injected (model) | >= 76 dB | 81.3 dB | ff_hot | met (model; 82.3 dB at tt, 83.6 at ss_cold) |
+| Model SNDR at typical, stretch (model) | >= 80 dB | 82.3 dB | tt | met (model) |
+| Largest in-band tone at 0.004 FS DC, stretch (model) | <= -90 dBFS | -97.1 dBFS | tt | met (model) |
 | Model against transistors, five DC inputs (model_match) | <= 0.01 | - | - | not measured in CI (whole runs; pending) |
-| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported (10.9 mV at ff_hot) |
+| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported; the 20 mV budget (3 sigma) missed at ff_hot, 33.2 mV (project row, pending) |
+| Bootstrapped switch, every device's largest gate voltage (sw_ron) | <= 1.32 V | 1.465 V | ff_hot | missed at tt and ff_hot (project row, pending) |
 | sinc3 DC gain error; residue at 64 kHz multiples (sinc3_tb) | <= 1 LSB; <= 1 LSB | 1 LSB; 0 LSB | - | met (logic, Verilator) |
 | sinc3 bench failures; unknown outputs after reset (sinc3_tb, sinc3_reset) | 0; 0 | 0; 0 | - | met (logic, Verilator and Icarus) |
 | sinc3 routed: violations; setup, hold slack with 5 % derate (flow) | 0; >= 0; >= 0 | 0; 211.163 ns; 0.122 ns | slow; fast | met (OpenROAD flow, ihp-sg13g2; 14248.5 um2 of cells) |
