@@ -75,7 +75,7 @@ the Debian packages the project adds):
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
                         # prints the minutes elapsed while it runs, then the ones density over 512
                         # clocks, the input it decodes to beside the one measured at the pins, power.
-                        # Slow: a whole run takes about 40 minutes of one thread (signoff/sim.toml
+                        # Slow: a whole run takes about 50 minutes of one thread (signoff/sim.toml
                         # gives it 72), not yet the 10 minutes aimed at; CI cuts its own mod_dc runs
                         # at 6 (signoff/pending, docs/failures.md, "Issue 12")
     make test           # the project's tests, the first integrator's layout, the whole sign-off
