@@ -635,6 +635,6 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   about 26 minutes of one thread): the stop reproduced exactly ('timestep too small' at vinp, 170.438
   us). It falls on p1's rising edge (p1 at 0.97 V, p1d still low, sp moving from 0.757 to 0.781 V),
   with both bootstrapped switches off and quiet (bb 0, bt 1.08 V, g 0, pg 1.08 V, cd 1.08 V) and vinp
-  at 0.665 to 0.670 V behind its 5 kOhm leg. So this stop is not on the switch's own transition but on
-  the input leg's node, a few fF behind 5 kOhm, while p1's edge couples into it through the off switch.
-  Not mended (issue 12); the next step is the Newton residual at vinp over that edge.
+  at 0.665 to 0.670 V. So this stop is not on the switch's own transition but on
+  the input leg's node behind its 5 kOhm; what p1's edge disturbs there is not yet known (not
+  examined further). Not mended (issue 12); the next step is the Newton residual at vinp over that edge.
