@@ -615,6 +615,15 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   switch's edge). So M5 stands: at ss_cold a whole run ends or stops by where the input puts the
   bootstrapped switches' edges, not by a margin the deck has. Not mended here (issue 12).
 
+- **Where the ss_cold +0.5 FS run on the drawn integrator stops.** The run folder's deck, copied, with
+  both bootstrapped switches' inner nodes saved (`ngspice -b` with the run's .spiceinit, 2026-12-25,
+  about 26 minutes of one thread): the stop reproduced exactly ('timestep too small' at vinp, 170.438
+  us). It falls on p1's rising edge (p1 at 0.97 V, p1d still low, sp moving from 0.757 to 0.781 V),
+  with both bootstrapped switches off and quiet (bb 0, bt 1.08 V, g 0, pg 1.08 V, cd 1.08 V) and vinp
+  at 0.665 to 0.670 V. So this stop is not on the switch's own transition but on
+  the input leg's node behind its 5 kOhm; what p1's edge disturbs there is not yet known (not
+  examined further). Not mended (issue 12); the next step is the Newton residual at vinp over that edge.
+
 ## Issue 13: the top cell's settling run at ss_cold (CI run of 4d96ec1)
 
 - **integ1_settling_top not measured at ss_cold in CI.** The clean-clone CI run of 4d96ec1 (`bash
@@ -630,11 +639,3 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   integ1_top_step --corner C -j 1`: 147.128 / 181.174 / 132.042 ns at tt / ss_cold / ff_hot (181.175
   at ss_cold on the CI run's own extraction); `integ1_step`: 145.34 / 177.399 / 131.064 ns. Not rerun
   as a whole CI within this session (a run costs 97 minutes).
-- **Where the ss_cold +0.5 FS run on the drawn integrator stops.** The run folder's deck, copied, with
-  both bootstrapped switches' inner nodes saved (`ngspice -b` with the run's .spiceinit, 2026-12-25,
-  about 26 minutes of one thread): the stop reproduced exactly ('timestep too small' at vinp, 170.438
-  us). It falls on p1's rising edge (p1 at 0.97 V, p1d still low, sp moving from 0.757 to 0.781 V),
-  with both bootstrapped switches off and quiet (bb 0, bt 1.08 V, g 0, pg 1.08 V, cd 1.08 V) and vinp
-  at 0.665 to 0.670 V. So this stop is not on the switch's own transition but on
-  the input leg's node behind its 5 kOhm; what p1's edge disturbs there is not yet known (not
-  examined further). Not mended (issue 12); the next step is the Newton residual at vinp over that edge.
