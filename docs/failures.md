@@ -623,6 +623,12 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   at 0.665 to 0.670 V. So this stop is not on the switch's own transition but on
   the input leg's node behind its 5 kOhm; what p1's edge disturbs there is not yet known (not
   examined further). Not mended (issue 12); the next step is the Newton residual at vinp over that edge.
+- **Two variants of that stopped run, one run each (not judged: a change is judged over whole runs).**
+  The same copy with `rshunt=1e12` on the deck's last .option line, and the same copy with 100 fF from
+  each input leg's node (vinp, vinn) to ground (2026-12-25, two at once, about 47 minutes each): both
+  ran to the end (tran_end_us 285.645, 1795265 and 1796467 iterations, about 3111 a clock, power
+  0.157 mW). Candidates for the next round of whole runs of issue 12 (rshunt is what let the top
+  cell's settling run end at ss_cold, below; a pin capacitance is what a real input leg has).
 
 ## Issue 13: the top cell's settling run at ss_cold (CI run of 4d96ec1)
 
