@@ -636,9 +636,9 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   .ci/run`, 2026-12-25: 54 passed, 1 failed, 97.4 minutes) stopped integ1_top_step at ss_cold with
   'timestep too small' at vrn#branch at 3.906 us, the first p1 edge, and `signoff sim
   signoff/integ1.toml integ1_top_step --corner ss_cold` stopped there too on a fresh extraction (the
-  181.36 ns of the previous day came from the extraction before its inner nets were renamed; two
-  extractions list the same parasitic caps in a different order, so the matrix order moves between
-  builds). Cause: before the first p1 edge every phase is low and sp, sn, the DAC and CMFB plates hang
+  181.36 ns of the previous day was measured on an earlier extraction, before its inner nets were
+  renamed; why it ended then was not examined. Two extractions list the same parasitic caps in a
+  different order, so the matrix order moves between builds). Cause: before the first p1 edge every phase is low and sp, sn, the DAC and CMFB plates hang
   on capacitors and off devices only. Also found: the bench's CM divider still had the 40 kOhm units
   of the bias cell before its divider was made stiffer (M2). Fix: the divider's units at 13.5 kOhm
   (26u x 0.5u), and `rshunt=1e12` in benches/integ1_drive.inc. `signoff sim signoff/integ1.toml
