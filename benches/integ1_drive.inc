@@ -36,7 +36,12 @@
 * The corner's values are taken from vdd (1.2, 1.08, 1.32 V: tt, ss_cold, ff_hot), the one corner
 * quantity that a deck sees besides temp.
 .param tclk=488.28125n
-.param t0={8*tclk}
+* the first p1 edge 1.3 ns after 8 clocks: in the quiet 2.9 us before it ngspice steps at its 0.5 ns
+* maximum, and with the edge on that grid of steps (t0 = 8 tclk) a step can end within 1e-21 s of the
+* edge's breakpoint, whose next step is then under ngspice's minimum ('timestep too small' at t0; 5
+* and 8 of 16 runs at ss_cold, leaves and top cell, with ru moved in steps of 1e-7; 0 of 16 with the
+* offset: docs/failures.md, "Issue 13: the settling runs at ss_cold in CI")
+.param t0={8*tclk + 1.3n}
 .param kss={vdd < 1.14 ? 1 : 0}
 .param kff={vdd > 1.26 ? 1 : 0}
 .param d1r={kss ? 2.9n : (kff ? 2.5n : 2.4n)}
@@ -118,10 +123,7 @@ Vpf pf 0 {tfall}
 .save v(x1p) v(x1n) v(p2) v(xi1.sump) v(xi1.sumn) v(pv) v(pf)
 * reltol 1e-4 (from the configuration) for the 0.05 % band; Newton's absolute tolerances at 0.1 nA
 * and 10 uV and a 1e-15 C charge tolerance, as in integ1_step
-* rshunt 1 TOhm on every node: until the first p1 edge every phase is low and the sampled nodes (sp,
-* sn, the DAC and CMFB plates) are held only by capacitors and off devices; at ss_cold the top cell's
-* run collapsed its step at that edge (docs/failures.md, "Issue 13"). 1 TOhm against pF is seconds.
-.option abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e12
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 0.1n {tstop} 0 0.5n
 
 .control

@@ -627,8 +627,10 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   The same copy with `rshunt=1e12` on the deck's last .option line, and the same copy with 100 fF from
   each input leg's node (vinp, vinn) to ground (2026-12-25, two at once, about 47 minutes each): both
   ran to the end (tran_end_us 285.645, 1795265 and 1796467 iterations, about 3111 a clock, power
-  0.157 mW). Candidates for the next round of whole runs of issue 12 (rshunt is what let the top
-  cell's settling run end at ss_cold, below; a pin capacitance is what a real input leg has).
+  0.157 mW). Candidates for the next round of whole runs of issue 12 (a pin capacitance is what a
+  real input leg has; rshunt was then taken for what let the top cell's settling run end at ss_cold,
+  which it was not: "Issue 13: the settling runs at ss_cold in CI", below). One run of a variant
+  that ends is not evidence: a stop of this kind can rest on the last bits of the arithmetic.
 
 ## Issue 13: the top cell's settling run at ss_cold (CI run of 4d96ec1)
 
@@ -638,10 +640,32 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   signoff/integ1.toml integ1_top_step --corner ss_cold` stopped there too on a fresh extraction (the
   181.36 ns of the previous day was measured on an earlier extraction, before its inner nets were
   renamed; why it ended then was not examined. Two extractions list the same parasitic caps in a
-  different order, so the matrix order moves between builds). Cause: before the first p1 edge every phase is low and sp, sn, the DAC and CMFB plates hang
+  different order, so the matrix order moves between builds). Cause as then given (wrong, see the next
+  section): before the first p1 edge every phase is low and sp, sn, the DAC and CMFB plates hang
   on capacitors and off devices only. Also found: the bench's CM divider still had the 40 kOhm units
   of the bias cell before its divider was made stiffer (M2). Fix: the divider's units at 13.5 kOhm
   (26u x 0.5u), and `rshunt=1e12` in benches/integ1_drive.inc. `signoff sim signoff/integ1.toml
   integ1_top_step --corner C -j 1`: 147.128 / 181.174 / 132.042 ns at tt / ss_cold / ff_hot (181.175
   at ss_cold on the CI run's own extraction); `integ1_step`: 145.34 / 177.399 / 131.064 ns. Not rerun
   as a whole CI within this session (a run costs 97 minutes).
+
+## Issue 13: the settling runs at ss_cold in CI (CI run of 17aabf2)
+
+- **Both settling rows not measured at ss_cold in CI after the fix above.** The CI run of 17aabf2
+  (54 passed, 1 failed) stopped integ1_step and integ1_top_step at ss_cold with 'timestep too small'
+  at 3.90625 us (timestep 6.25e-22, at vrn#branch), the first p1 edge, while `signoff sim
+  signoff/integ1.toml integ1_step|integ1_top_step --corner ss_cold -j 1` here ended on the same commit
+  (177.399 and 181.175 ns, on a fresh clone's extraction too). So rshunt had not been the fix.
+- **Reproduced here by perturbing the run's deck.** Copies of the ss_cold decks cut at 4.5 us, with
+  ru moved by k x 1e-7 (k = 0 to 15; `ngspice -b` with the run's .spiceinit, seven at once,
+  2026-12-25): the leaves' deck stopped so in 5 of 16 (3 of 12 with rshunt 1 TOhm, 3 of 12 with
+  itl4 = 100 too), the top cell's in 8 of 16. The stopped runs' last time points: 0.5 ns apart up to
+  3.90575 us, then 3.90625 us twice. Cause: in the 2.9 us before the first edge nothing moves, ngspice
+  steps at its 0.5 ns maximum, and the edge's breakpoint t0 = 8 tclk falls on that grid; a step ends
+  within about 1e-21 s short of the breakpoint and the step to it is under ngspice's minimum. Whether
+  it does rests on the last bits of the arithmetic, so it moved with the machine and the extraction.
+- **Fix:** the first edge 1.3 ns later (t0 = 8 tclk + 1.3 ns, off the grid) in benches/integ1_drive.inc,
+  and rshunt taken out again (it had no part in the stop). The same perturbed copies with the offset:
+  0 of 16 stopped for each deck at ss_cold, 0 of 24 at tt and ff_hot (6 a deck and corner). `signoff
+  sim signoff/integ1.toml integ1_step --corner C -j 1`: 145.34 / 177.399 / 130.87 ns at tt / ss_cold
+  / ff_hot; `integ1_top_step`: 146.689 / 181.175 / 132.044 ns (2026-12-25).
