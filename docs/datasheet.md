@@ -58,14 +58,14 @@ The decimator, `sinc3` (rtl/sinc3.sv, synthesisable SystemVerilog):
 | Quantity | tt | ss_cold | ff_hot | Source (run) |
 |---|---|---|---|---|
 | Corner: process, VDD, temperature | tt, 1.20 V, 27 C | ss (wcs passives), 1.08 V, -40 C | ff (bcs passives), 1.32 V, 125 C | the specification's corners |
-| SNDR, -6 dBFS 2.094 kHz sine, 8 kHz band | 82.3 dB | 83.6 dB | 81.3 dB | model with each corner's block figures and .noise estimate (the clean-clone CI run of 4d96ec1) |
-| Largest in-band tone, 0.004 FS DC | -97.1 dBFS | -99.2 dBFS | -98.7 dBFS | model (the same run) |
+| SNDR, -6 dBFS 2.094 kHz sine, 8 kHz band | 82.3 dB | 81.7 dB | 81.3 dB | model with each corner's block figures and .noise estimate (the clean-clone CI run of e7b0556) |
+| Largest in-band tone, 0.004 FS DC | -97.1 dBFS | -97.3 dBFS | -98.7 dBFS | model (the same run) |
 | In-band input noise at 125 C, .noise estimate | 12.1 uVrms | 11.5 uVrms | 12.9 uVrms | noise bench on the schematic (the same run) |
 | Ones density at +0.5 FS DC (ideal 0.75) | 0.7520 | stopped at 170.4 us | - | transistors, drawn first integrator, private whole runs of mod_dc (2026-12-24 late); at ss_cold -0.5 to +0.25 FS ended (0.2500 to 0.6250); not measured in CI |
 | Power from VDD, clock generator included | 0.254 mW | 0.157 mW | - | the same private whole runs (ss_cold at the other inputs); the row (<= 0.4 mW) is judged at tt |
-| ota1 DC gain / ota2 DC gain | 76.8 / 72.2 dB | 78.1 / 71.9 dB | 70.3 / 57.9 dB | ota1_dc, ota2_dc on the schematic (the CI run of 4d96ec1) |
-| First integrator settling to 0.05 %, drawn and extracted | 145.3 ns | 177.4 ns | 131.1 ns | integ1_step on the drawn leaves (`signoff sim signoff/integ1.toml integ1_step --corner C` of 4997193); the top cell 147.1 / 181.2 / 132.0 ns |
-| Start-up of both integrators' CMFB, clocks after a 1 us ramp | 26 / 24 | 31 / 29 | 22 / 23 | startup bench, ota1 / ota2, drawn first integrator (the CI run of 4d96ec1) |
+| ota1 DC gain / ota2 DC gain | 76.8 / 72.2 dB | 78.1 / 71.9 dB | 70.3 / 57.9 dB | ota1_dc, ota2_dc on the schematic (the CI run of e7b0556) |
+| First integrator settling to 0.05 %, drawn and extracted | 145.3 ns | 177.4 ns | 130.9 ns | integ1_step on the drawn leaves (signoff/integ1.toml, the CI run of e7b0556); the top cell 147.2 / 181.2 / 132.0 ns |
+| Start-up of both integrators' CMFB, clocks after a 1 us ramp | 26 / 24 | 31 / 29 | 22 / 23 | startup bench, ota1 / ota2, drawn first integrator (the CI run of e7b0556) |
 
 The decimator (rtl/sinc3.sv through the kit's OpenROAD flow, `signoff sim signoff/gridsense.toml
 flow --corner tt`, 2026-12-24): 14,248.5 um2 of standard cells (1010 instances, 120 flip-flops) on a
@@ -77,7 +77,7 @@ that loads the word, plus the filter's group delay of 46.5 input samples.
 
 Not yet met or not yet measured (each on `signoff/pending` with its figure): the whole modulator's
 rows in CI (a whole run costs about 50 minutes of one thread), the model's agreement with the
-transistors in CI, x2's swing at 0.9 FS DC (0.46 to 0.51 V against ota2's +-0.45 V linear range,
+transistors in CI, x2's swing at 0.9 FS DC (0.48 to 0.51 V against ota2's +-0.45 V linear range,
 model), ota1's gain at +-0.3 V at 1.08 V and 125 C, the bootstrapped switch's device voltages at tt
 and ff_hot (1.36 and 1.46 V against 1.32 V), the comparator's offset budget at ff_hot (3 sigma
 33.2 mV against 20 mV), and the start-up through a 1 ms supply ramp.
@@ -98,27 +98,27 @@ its line on `signoff/pending`.
 | Ones density under mismatch, 30 samples at typical | 0.74 to 0.76 | - | transistors | not measured: not measured in CI: 30 whole runs of about 40 minutes each; samples 1 to 7 in private whole runs (fourth landing) 0.7480 (sample 6) to 0.7520 (sample 5), the other 23 not run |
 | First OTA DC gain | >= 62 dB | ss_cold: 78.1145 | transistors, schematic | met |
 | First OTA phase margin with its integrator load | >= 60 deg | tt: 72.8975; ss_cold: 73.144; ff_hot: 66.482 | transistors, schematic | met |
-| First integrator settles to 0.05 % of its own final value | <= 200 ns | tt: 144.696; ss_cold: 177.42; ff_hot: 130.666 | transistors, schematic | met |
+| First integrator settles to 0.05 % of its own final value | <= 200 ns | tt: 144.696; ss_cold: 177.668; ff_hot: 130.586 | transistors, schematic | met |
 | Second OTA phase margin with its integrator load (stability of each feedback amplifier) | >= 60 deg | tt: 84.8785; ss_cold: 85.0539; ff_hot: 76.9929 | transistors, schematic | met |
 | Bias reaches its currents within 1 us after a 1 us supply ramp | <= 1 us | tt: 0.110252; ss_cold: 0.321688; ff_hot: 0.0 | transistors, schematic | met |
 | Bias reaches its currents within 1 us after a 1 ms supply ramp | <= 1 us | tt: 0.0; ss_cold: 0.0; ff_hot: 0.0 | transistors, schematic | met |
 | Input-referred in-band noise, 1 Hz to 8 kHz, .noise estimate at 125 C | <= 20 uV | tt temp=125: 12.1386; ss_cold temp=125: 11.5073; ff_hot temp=125: 12.903 | transistors, configured | met |
 | Power from VDD, clock generator included | <= 0.4 mW | - | transistors | not measured: not measured in CI; 0.254 mW at tt on the drawn first integrator (2026-12-24 late, above); 0.243 mW at tt in the private whole run (fourth landing; 0.234 to 0.251 in mismatch samples 1 to 7; 0.149 at ss_cold, 0.428 at ff_hot, not judged there) |
 | Model against transistors, ones density at five DC inputs | <= 0.01 | - | transistors | not measured: not measured in CI: model_match's five whole runs of mod_dc's deck are cut with the bench at 10 minutes (a whole run costs about 40 minutes; issue 12); the model's part runs (scripts/model_run.tcl). At ss_cold the fourth landing's deck stopped at the other four inputs (design review M5); on the drawn first integrator those four end at ss_cold (0.250000, 0.375000, 0.548828, 0.625000) and +0.5 FS stops at 170.4 us (`signoff sim signoff/sim.toml mod_dc --corner ss_cold --samples 0 -j 1 --at fs_in=X`, 2026-12-24 late). Best figure: 0.00195 at tt (one decision in 512, at -0.5, -0.25 and +0.1 FS; 0 at +0.25 and +0.5) from five private whole runs of the committed deck at tt (`ngspice -b` under signoff's corner header, 2026-12-24: densities 0.248047, 0.376953, 0.548828, 0.625000, 0.750000, each ended, no decision error) against `scripts/model_run.tcl -params` with the model bench's tt parameters (0.250000, 0.375000, 0.550781, 0.625000, 0.750000) |
-| Model SNDR, -6 dBFS 2 kHz sine, noise estimate injected | >= 76 dB | tt: 82.279; ss_cold: 83.638; ff_hot: 81.287 | model, block runs on the schematic | met |
+| Model SNDR, -6 dBFS 2 kHz sine, noise estimate injected | >= 76 dB | tt: 82.279; ss_cold: 81.701; ff_hot: 81.287 | model, block runs on the schematic | met |
 | Comparator input offset, untrimmed (reported) (stretch) | reported | tt, sigma of 30 samples: 5.909804827864307 | transistors, schematic | met |
 | sinc3 DC gain error, self-checking bench | <= 1 LSB | tt: 1.0 | logic (Verilator) | met |
 | sinc3 residue for inputs at multiples of 64 kHz | <= 1 LSB | tt: 0.0 | logic (Verilator) | met |
 | Model SNDR at typical (stretch) | >= 80 dB | tt: 82.279 | model, block runs on the schematic | met |
-| Largest in-band tone at 0.004 FS DC (stretch) | <= -90 dBFS | tt: -97.136; ss_cold: -99.187; ff_hot: -98.652 | model, block runs on the schematic | met |
+| Largest in-band tone at 0.004 FS DC (stretch) | <= -90 dBFS | tt: -97.136; ss_cold: -97.275; ff_hot: -98.652 | model, block runs on the schematic | met |
 | sinc3 self-checking bench, failed checks | <= 0 | tt: 0.0 | logic (Verilator) | met |
 | sinc3 reset test in Icarus, unknown output bits after reset | <= 0 | tt: 0.0 | logic (Icarus) | met |
 | sinc3 through the kit's OpenROAD flow, routing violations | <= 0 | tt: 0.0 | routed block (OpenROAD) | met |
 | sinc3 worst setup slack of the slow and fast corners, 5 % derate | >= 0 ns | tt: 211.163 | routed block (OpenROAD) | met |
 | sinc3 worst hold slack of the slow and fast corners, 5 % derate | >= 0 ns | tt: 0.122 | routed block (OpenROAD) | met |
-| Drawn first integrator settles to 0.05 % of its own final value (extracted) | <= 200 ns | tt: 145.34; ss_cold: 177.399; ff_hot: 131.064 | transistors, layout | met |
+| Drawn first integrator settles to 0.05 % of its own final value (extracted) | <= 200 ns | tt: 145.34; ss_cold: 177.399; ff_hot: 130.867 | transistors, layout | met |
 
-Figures from the clean-clone CI run of 4d96ec1 (2026-12-25; the first integrator's settling rows from `signoff sim signoff/integ1.toml integ1_step integ1_top_step --corner C` of 4997193, after that run stopped the top cell at ss_cold).
+Figures from the clean-clone CI run of e7b0556 (2026-12-25: 55 passed, 0 failed).
 <!-- spec:end -->
 
 ### The project's own rows
@@ -141,9 +141,9 @@ Figures from the clean-clone CI run of 4d96ec1 (2026-12-25; the first integrator
 | ota1 baseband noise, 1 Hz to 8 kHz, 1/f included, at 125 C (.noise estimate) | <= 5 uV | tt temp=125: 4.2676; ss_cold temp=125: 4.3486; ff_hot temp=125: 4.3062 | transistors, configured | met |
 | ota2 DC gain | >= 50 dB | tt: 72.1578; ss_cold: 71.9007; ff_hot: 57.9228 | transistors, schematic | met |
 | ota2 gain at +-0.45 V differential output at the slow corner, within 6 dB (design review R9) | >= 44 dB | ss_cold: 65.4135 | transistors, schematic | met |
-| largest x2 at 0.9 FS DC, model, within ota2's +-0.45 V linear range (design review R9) | <= 0.45 V | tt: 0.48264; ss_cold: 0.45968; ff_hot: 0.51287 | model, block runs on the schematic | pending: missed: the model's x2 at 0.9 FS DC peaks at 0.4826 V at tt, 0.4597 at ss_cold, 0.5129 at ff_hot (clean-clone CI run of 4d96ec1, 2026-12-25, its block runs on the drawn first integrator; 0.5121, 0.5139, 0.5511 before, `signoff sim signoff/gridsense.toml model --corner C`, 2026-12-24) against ota2's +-0.45 V linear range; still inside the range where ota2's gain stays above 40 dB (0.545 V at ss_cold, 6 % margin), and the model's density there is 0.9500 at each corner; no design change tried yet (design review R9) |
-| largest x2 for the -6 dBFS sine, model, within ota2's +-0.45 V linear range (design review R9) | <= 0.45 V | tt: 0.19505; ss_cold: 0.19531; ff_hot: 0.1934 | model, block runs on the schematic | met |
-| largest x1 for the -6 dBFS sine, model, within ota1's +-0.3 V (row ota1_gain_swing; design review R9) | <= 0.3 V | tt: 0.21727; ss_cold: 0.22282; ff_hot: 0.21801 | model, block runs on the schematic | met |
+| largest x2 at 0.9 FS DC, model, within ota2's +-0.45 V linear range (design review R9) | <= 0.45 V | tt: 0.48264; ss_cold: 0.4797; ff_hot: 0.51287 | model, block runs on the schematic | pending: missed: the model's x2 at 0.9 FS DC peaks at 0.4826 V at tt, 0.4797 at ss_cold, 0.5129 at ff_hot (clean-clone CI run of e7b0556, 2026-12-25, its block runs on the drawn first integrator; 0.4597 at ss_cold in the CI run of 4d96ec1, with the same model and cells, the drawn integrator extracted anew; 0.5121, 0.5139, 0.5511 before, `signoff sim signoff/gridsense.toml model --corner C`, 2026-12-24) against ota2's +-0.45 V linear range; still inside the range where ota2's gain stays above 40 dB (0.545 V at ss_cold, 6 % margin), and the model's density there is 0.9500 at each corner; no design change tried yet (design review R9) |
+| largest x2 for the -6 dBFS sine, model, within ota2's +-0.45 V linear range (design review R9) | <= 0.45 V | tt: 0.19505; ss_cold: 0.19162; ff_hot: 0.1934 | model, block runs on the schematic | met |
+| largest x1 for the -6 dBFS sine, model, within ota1's +-0.3 V (row ota1_gain_swing; design review R9) | <= 0.3 V | tt: 0.21727; ss_cold: 0.21829; ff_hot: 0.21801 | model, block runs on the schematic | met |
 | ota2 supply current at typical | <= 40 uA | tt: 27.8152 | transistors, schematic | met |
 | bias cell supply current at typical | <= 30 uA | tt: 26.2029 | transistors, schematic | met |
 | comparator decision time for 1 mV (design review R6) | <= 2 ns | tt: 0.792; ss_cold: 1.602; ff_hot: 0.553 | transistors, schematic | met |
@@ -160,10 +160,10 @@ Figures from the clean-clone CI run of 4d96ec1 (2026-12-25; the first integrator
 | gap between dacp and dacn as v changes (design review R10) | >= 0 ns | tt: 251.972; ss_cold: 253.707; ff_hot: 252.206 | transistors, schematic | met |
 | clock generator average current with the switch gate loads, at typical | <= 15 uA | tt: 3.41865 | transistors, schematic | met |
 | sc1 p2 top-plate switch on-resistance over 0 to 0.7 V (design review R2) | <= 1500 ohm | tt: 266.567; ss_cold: 1097.33; ff_hot: 195.143 | transistors, schematic | met |
-| bootsw on-resistance flatness over the input range, +-% | <= 20 % | tt: 5.43518; ss_cold: 7.23796; ff_hot: 11.1845 | transistors, schematic | met |
+| bootsw on-resistance flatness over the input range, +-% | <= 20 % | tt: 5.43493; ss_cold: 7.23746; ff_hot: 11.1845 | transistors, schematic | met |
 | bootsw settles 2.1 pF through 5 kOhm to 0.01 % | <= 220 ns | tt: 108.813; ss_cold: 107.114; ff_hot: 109.823 | transistors, schematic | met |
 | largest gate-source or gate-drain voltage on the bootstrapped switch | <= 1.32 V | tt: 1.06148; ss_cold: 0.977687; ff_hot: 1.13918 | transistors, schematic | met |
-| largest gate-source or gate-drain voltage of any device of the bootstrapped switch | <= 1.32 V | tt: 1.35886; ss_cold: 1.26401; ff_hot: 1.4647 | transistors, schematic | pending: missed: 1.359 V at tt and 1.465 at ff_hot, met at ss_cold (1.264), on the drawn bootsw's extraction, worst at the delay chain's cdl against vss (clean-clone CI run of 4d96ec1, 2026-12-25), against 1.32 V; on the schematic 1.411 V at tt, 1.382 at ss_cold, 1.451 at ff_hot, between ctl and Cb's bottom plate bb (Xpgon), where bb dips below vss at turn-on (`signoff sim signoff/gridsense.toml sw_ron --corner C`, 2026-12-24 evening, before the drawn leaves were simulated extracted); design review M4; attempt 1 (a second NMOS from bb to the input on ctl: 1.339 V at tt on the schematic, worst moved to the NOR) recorded in docs/failures.md, "Issue 13", not taken: bootsw is drawn, and a change that still misses needs the layout and whole runs again |
+| largest gate-source or gate-drain voltage of any device of the bootstrapped switch | <= 1.32 V | tt: 1.3588; ss_cold: 1.26472; ff_hot: 1.4647 | transistors, schematic | pending: missed: 1.359 V at tt and 1.465 at ff_hot, met at ss_cold (1.265), on the drawn bootsw's extraction, worst at the delay chain's cdl against vss (clean-clone CI run of e7b0556, 2026-12-25), against 1.32 V; on the schematic 1.411 V at tt, 1.382 at ss_cold, 1.451 at ff_hot, between ctl and Cb's bottom plate bb (Xpgon), where bb dips below vss at turn-on (`signoff sim signoff/gridsense.toml sw_ron --corner C`, 2026-12-24 evening, before the drawn leaves were simulated extracted); design review M4; attempt 1 (a second NMOS from bb to the input on ctl: 1.339 V at tt on the schematic, worst moved to the NOR) recorded in docs/failures.md, "Issue 13", not taken: bootsw is drawn, and a change that still misses needs the layout and whole runs again |
 | integ2's x1 sampling gate settles 0.43 pF to 0.01 % (architecture section 3: shown to settle at ss_cold) | <= 220 ns | tt: 15.4246; ss_cold: 36.6482; ff_hot: 9.7443 | transistors, schematic | met |
 | summer output settled to 1 % in p1 | <= 200 ns | tt: 0.2; ss_cold: 0.938; ff_hot: 0.174 | transistors, schematic | met |
 | ota1 gain at +-0.3 V differential output at 1.08 V, 125 C | >= 60 dB | ss_cold temp=125 vcm=0.54 vdd=1.08 vrefn=0.29 vrefp=0.79: 60.4514; ff_hot temp=125 vcm=0.54 vdd=1.08 vrefn=0.29 vrefp=0.79: 55.3413 | transistors, schematic | pending: 55.2 dB at ff devices, 1.08 V, 125 C (ss devices 60.4) with the fourth landing's ota1 (57.1 before it, when integ1_settling missed): the top PMOS source and cascode need more than the 0.39 V left above the output; attempts recorded in docs/failures.md (vbp2's diode at 1.6u: 56.5 dB, but the gain at zero output fell from 67 to 62 dB; wider NMOS cascodes: no effect; PMOS units 1.5x wider: 61.3 dB, but cmfb moved by up to -339 mV and ss_cold found a second DC state) |
@@ -182,7 +182,7 @@ Figures from the clean-clone CI run of 4d96ec1 (2026-12-25; the first integrator
 | the summer's attenuation that mod_dc_post.tcl takes at ss_cold (0.94982), within 0.001 | 0.94882 to 0.95082 | ss_cold: 0.949818 | transistors, schematic | met |
 | the summer's attenuation that mod_dc_post.tcl takes at ff_hot (0.93763), within 0.001 | 0.93663 to 0.93863 | ff_hot: 0.937635 | transistors, schematic | met |
 
-Figures from the clean-clone CI run of 4d96ec1 (2026-12-25; the first integrator's settling rows from `signoff sim signoff/integ1.toml integ1_step integ1_top_step --corner C` of 4997193, after that run stopped the top cell at ss_cold).
+Figures from the clean-clone CI run of e7b0556 (2026-12-25: 55 passed, 0 failed).
 <!-- own:end -->
 
 ## Curves

@@ -669,3 +669,14 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   0 of 16 stopped for each deck at ss_cold, 0 of 24 at tt and ff_hot (6 a deck and corner). `signoff
   sim signoff/integ1.toml integ1_step --corner C -j 1`: 145.34 / 177.399 / 130.87 ns at tt / ss_cold
   / ff_hot; `integ1_top_step`: 146.689 / 181.175 / 132.044 ns (2026-12-25).
+- **The CI run after the fix.** The clean-clone CI run of e7b0556 (`bash .ci/run`, 2026-12-25): 55
+  passed, 0 failed, 84.7 minutes; signoff/integ1.toml SIGNOFF PASS with integ1_settling_extracted
+  145.34 / 177.399 / 130.867 ns and integ1_settling_top 147.189 / 181.175 / 132.043 ns. The clone
+  had no ../shared beside it, so that run's lock check was not applicable; `signoff run
+  signoff/gridsense.toml --only lock` and the same for signoff/integ1.toml from the project's own
+  checkout: 2 of 2 each.
+- **Seen in that run, not a failure:** with no change to the model, its benches or the cells since the
+  CI run of 4d96ec1, the model's figures at ss_cold moved (SNDR 83.6 to 81.7 dB, x2's peak at 0.9 FS
+  0.4597 to 0.4797 V, idle tone -99.2 to -97.3 dBFS), while integ1_step at ss_cold, one of its block
+  runs, moved from 177.42 to 177.668 ns on a new build of the drawn integrator's extraction. How much
+  of the move each block figure makes was not examined.
