@@ -680,3 +680,72 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
   0.4597 to 0.4797 V, idle tone -99.2 to -97.3 dBFS), while integ1_step at ss_cold, one of its block
   runs, moved from 177.42 to 177.668 ns on a new build of the drawn integrator's extraction. How much
   of the move each block figure makes was not examined.
+
+## Issue 12: rounds of 2026-12-25 (on the drawn first integrator)
+
+Decks are the committed benches/mod_dc.sp of e7b0556 with one change each, in a scratch worktree,
+through `signoff sim signoff/gridsense.toml mod_dc --corner C --samples 0 -j 1 --at nclk=N` (short
+runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_dc ... --at fs_in=X`
+(whole runs), one thread each, seven or eight at once.
+
+- **Cost, 16 clocks after the ramp, tt, +0.5 FS** (iterations; accepted and rejected points):
+  `rshunt=1e12` on the deck's .option line: 72089; 17720 and 6447 (the committed deck 72277 on the
+  same cells, docs/failures.md "Issue 13"). The same with the fine window at 1 GHz without its tail
+  (the 0.5 ns-filtered p1d band): 50245; 10694 and 4383 (-30 %). The committed windows with a cosine
+  beside each limiter's sine (a second B source on its own 1 pF): 82380; 20816 and 8115. With four
+  phases of each of the fine and medium limiters (0, 45, 90, 135 degrees): 76074; 21203 and 5127.
+- **Where the rejected points are.** Every accepted time point of the rshunt run written out
+  (`wrdata` after the run, a private copy of its deck): 654 accepted points a clock over clocks 5 to
+  15, and about 156 places a clock where the step falls by more than 15 % from one point to the next
+  (a rejected point or a breakpoint before it). Inside the fine window the step cycles 21, 21, 22,
+  27, 36 ps and falls back to 21: the period is half the 4 GHz limiter's, so the step grows where the
+  sine's third derivative is small and is cut where it is large. Quadrature and four phases level
+  that out but hold the step near its smallest: more points, not fewer iterations. Not taken.
+- **Round A (the committed windows with `rshunt=1e12`; seven whole runs at once, 2026-12-25):** every
+  run ended. Ones densities at ss_cold: 0.251953, 0.375000, 0.548828, 0.625000, 0.751953 at -0.5,
+  -0.25, +0.1, +0.25, +0.5 FS (the committed deck had stopped at +0.5 FS there, at 170.4 us); tt +0.5
+  FS 0.751953, ff_hot +0.5 FS 0.750000; no decision against the summer's sign in any; 3071 to 3101
+  iterations a clock, rejected_share 0.293 to 0.299, 2354 to 2385 s of CPU each; power 0.254 mW at
+  tt, 0.157 at ss_cold, 0.441 at ff_hot (the row is judged at tt).
+- **Round A completed (the same deck: tt at the other four inputs, and `--samples 3 -j 3` at tt,
+  which ran the nominal tt again and mismatch samples 1 to 3):** tt -0.5, -0.25, +0.1, +0.25 FS
+  ended (0.248047, 0.376953, 0.550781, 0.626953; 3101 to 3107 iterations a clock, rejected_share
+  0.298, no decision against the summer's sign); the nominal tt again 0.751953 (3101.1 a clock, the
+  same as before); samples 1 and 2 ended (0.751953 each, 3060 and 3066 a clock, 0.254 and 0.261 mW).
+  Sample 3 ended (0.751953, 3088 a clock, 0.261 mW). Against the model (`tclsh scripts/model_run.tcl -params P -dc -0.5 -0.25 0.1 0.25 0.5`,
+  P the model_match bench's params.txt of the CI run of e7b0556 at tt and at ss_cold: 0.250000,
+  0.375000, 0.550781, 0.625000, 0.750000 at both): at most 0.00195 at tt and at ss_cold (one
+  decision in 512), against the 0.01 of the row model_agreement. So with rshunt every whole run of
+  the set that the issue names ended (five inputs at tt and at ss_cold, +0.5 FS at ff_hot, three
+  mismatch samples), where the committed deck had stopped at ss_cold +0.5 FS; the cost is
+  unchanged. Not on main: a CI run to land it did not fit this session (branch i12, 33653c8).
+- **Round E, one whole run (no fine or medium window, gear, committed cells; ss_cold +0.5 FS):**
+  stopped at 10.51 us ('timestep too small' at vinp), 258 ns into clock 13: steps of 1.1 to 1.7 ns
+  had crossed p1's fall, and the comparator's tail, cmpb and its outputs moved within one step (its
+  inputs ysp, ysn at 0.662 and 0.047 V); the step fell to 0.2 ns and failed there. The same deck cut
+  at 24 clocks (nclk = 24 in place of 577 and of the header's 4) ended at all five inputs at ss_cold
+  (44232 to 44910 iterations), so a short run that ends says little. The stop reproduces with every
+  node saved (47 s of one thread).
+- **Round B (the fine window at 1 GHz without its tail, with `rshunt=1e12`; ss_cold at the five
+  inputs, tt and ff_hot at +0.5 FS, at once):** ss_cold +0.25 FS stopped at 54.46 us ('timestep too
+  small' at vinp), 259 ns into clock 103 (p1's fall and the decision), after 252566 iterations
+  (about 2270 a clock with the ramp). The variant is out; the other six were stopped by hand after
+  about ten minutes, none stopped by then.
+- **Trapezoidal integration with round A's deck (`method=trap` on the same .option line).** Cost on 16
+  clocks at tt: 32203 iterations (6679 accepted, 3351 rejected points), 55 % less than gear. One
+  whole run at ss_cold +0.5 FS: stopped at 108.4 us ('timestep too small' at vinp), 26.6 ns after
+  clk's rise in clock 214 (p1's and p1d's rise, the bootstrapped switches' turn-on), after 216677
+  iterations (about 1000 a clock). Out, as in round 8 of 2026-12-24.
+- **What each block brings to a load (MOS devices in the whole circuit's netlist as mod_dc simulates
+  it, counted from a run folder's cells.spice, 2026-12-25):** integ1 95 (drawn, extracted with
+  parallel devices merged: two bootsw, sc1, ota1), clkgen 76, comp 29, sc2 28, summer 26, ota2 20,
+  bias 15: 289 in all. In round A the tt run took 2385 s of CPU for 1814139 iterations (1.3 ms an
+  iteration, seven runs at once). The clock generator is the largest block
+  after the drawn integrator; whether it carries more than its function needs is not yet examined.
+- **mod_dc at 1.08 V and 125 C (second review, case 2; pending mod_dc_lowv_hot), +0.5 FS:**
+  `signoff sim signoff/sim.toml mod_dc --corner ss_cold,ff_hot --samples 0 -j 2 --at temp=125 --at
+  vdd=1.08 --at vcm=0.54 --at vrefp=0.79 --at vrefn=0.29`, the committed deck (main) and round A's,
+  2026-12-25. ff devices: the committed deck ended, 0.748047, 3167 iterations a clock, 0.350 mW, no
+  decision against the summer's sign; round A's ended, 0.750000, 3165 a clock. ss devices: the committed deck ended, 0.750000, 3380 a
+  clock, 0.267 mW; round A's ended, 0.748047, 3378 a clock. No decision against the summer's sign in
+  any. The pending row stays: these are private runs, not CI's.
