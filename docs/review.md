@@ -22,7 +22,7 @@ says so; the second review's cases S1 and S2 are the two cases of that review.
 | R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model (bench model) prints the largest x1 and x2 for the -6 dBFS sine and at 0.9 FS DC (rows x1_swing_sine, x2_swing_sine, x2_swing_0p9fs) | ota2 gain at +-0.45 V 65.4 dB at ss_cold (met); at +0.5 FS x2 peaks at 0.081 to 0.139 V differential in ten whole runs (fourth landing); model, -6 dBFS sine: x1 0.2245 to 0.2274 V, x2 0.1887 to 0.1986 V (met); model, 0.9 FS DC: x2 0.5121 V at tt, 0.5139 at ss_cold, 0.5511 at ff_hot, past +-0.45 V (open: x2_swing_0p9fs pending), inside the 40 dB range (0.545 V at ss_cold), density 0.9500 | signoff sim ota2_dc and model, every corner, 2026-12-24 |
 | R10 | Missing complements and references | clkgen exports every complement (dacpb, dacnb among them), ota exports cmref; `clkgen_timing` (rows clk_nonoverlap, clk_nonoverlap_complements, clk_delay, clk_dac_break_before_make), with the modulator's gate loads on each phase since L8. The summer's p-to-n short of the plan is gone: first-landing review L2 corrected it (bottom plates to vcmo, top plates to vcmx in p2) | met: tno 5.63 to 6.97 ns, complements 5.48 to 6.77 ns, td 2.32 to 2.78 ns, p1 and p2 high >= 230.97 ns, DAC phases break before make (251.97 ns gap) | signoff sim clkgen_timing, every corner, fourth landing |
 | S1 | No transistor-level check would notice a dead second integrator (second review, case 1) | `mod_dc` samples u, x1, x2, y and v every clock and checks them against the loop equations (rows loop_x1_equation, loop_x2_equation, loop_summer_equation); tests/test_mod_dc_post.tcl shows that a first-order loop (x2 dead) still gives 0.75 but an x2 error of 1.0 | held for the plan (a first-order loop gives exactly 0.75 at +0.5 FS: shown by tests/test_mod_dc_post.tcl, x2dead_half); the rows exist, mod_dc gives no figure yet (pending) | signoff run; make test |
-| S2 | OTA headroom never checked at 1.08 V and 125 C (second review, case 2) | rows ota1_swing_lowv_hot, ota2_swing_lowv_hot, bias_start_lowv_hot at ss and ff devices, 1.08 V, 125 C; mod_dc at that point is not run yet (pending) | held: ota1's gain at +-0.3 V falls to 57.0 dB with ff devices at 1.08 V, 125 C (63.7 with ss); ota2 48.9 dB (met); bias starts (met); mod_dc there not run (pending) | signoff sim, every corner |
+| S2 | OTA headroom never checked at 1.08 V and 125 C (second review, case 2) | rows ota1_swing_lowv_hot, ota2_swing_lowv_hot, bias_start_lowv_hot at ss and ff devices, 1.08 V, 125 C; mod_dc at that point runs privately only (pending mod_dc_lowv_hot) | held: ota1's gain at +-0.3 V falls to 57.0 dB with ff devices at 1.08 V, 125 C (63.7 with ss); ota2 48.9 dB (met); bias starts (met); mod_dc there, +0.5 FS, committed deck: 0.750000 with ss and 0.748047 with ff devices, both ended (private whole runs, `signoff sim signoff/sim.toml mod_dc --corner ss_cold,ff_hot --at temp=125 --at vdd=1.08 ...`, 2026-12-25; not in CI, pending) | signoff sim, every corner |
 | L1 | mod_dc applied half the input | each leg moves fs_in x 0.25 V; the post script prints input_v, the input at the pins averaged over the window (row mod_dc_input, 0.2475 to 0.2525 V); tests/test_mod_dc_deck.tcl evaluates the deck's sources (+0.5 FS gives 0.25 V) and rejects a copy with the old factor (tests/cases/mod_dc_old_input_scale.patch, a deliberate test bug); sim_summary prints both inputs | deck and tests fixed (make test: deck_input_half, deck_old_scale_rejected); input_v not measured in a whole run yet (pending) | make test |
 | L2 | The summer's island; the stop at vinp | summer: bottoms to vcmo on p2d, tops to vcmx on p2, inputs while p2d is low, no p-to-n short, no CM hold; u taken from Cs1's bottom plates; bootsw held off from ctl alone in the supply ramp and its bottom plate never grounded while the gate is up (third landing); (fourth landing) mod_dc's step windows keep every step from crossing a clock-generator edge: fine over the decision and p1d's edges, medium over p1's, p2's and p2d's delay nodes and after each p1 edge, and through the supply ramp | designed out in ten whole runs: tt, ss_cold, ff_hot and mismatch samples 1 to 7 all reached their end (ones density 0.7480 to 0.7520) (the third landing's stopped at p1's rise, which no window covered, and with 0.15 ns steps over p1d's edges four of five still stopped); each failed step is fatal because ngspice restarts the PSP devices from the failed iterate (docs/failures.md, "Fourth landing") | private `ngspice -b` whole runs of mod_dc with signoff's corner headers, fourth landing |
 | L3 | The comparator decides while the summer's switches open | the summer's input switches open at p2d's rise, long after the decision at p1's fall | 0 decisions against the summer (beyond +-30 mV) in each of the ten whole runs; not measured in CI (pending: loop_decisions) | private whole runs of mod_dc, fourth landing |
