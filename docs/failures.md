@@ -712,8 +712,8 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   ended (0.248047, 0.376953, 0.550781, 0.626953; 3101 to 3107 iterations a clock, rejected_share
   0.298, no decision against the summer's sign); the nominal tt again 0.751953 (3101.1 a clock, the
   same as before); samples 1 and 2 ended (0.751953 each, 3060 and 3066 a clock, 0.254 and 0.261 mW).
-  Sample 3 ended (0.751953, 3088 a clock, 0.261 mW). Against the model (`tclsh scripts/model_run.tcl -params P -dc -0.5 -0.25 0.1 0.25 0.5`,
-  P the model_match bench's params.txt of the CI run of e7b0556 at tt and at ss_cold: 0.250000,
+  Sample 3 ended (0.751953, 3088 a clock, 0.261 mW). Against the model (`tclsh
+  scripts/model_run.tcl -params P -dc -0.5 -0.25 0.1 0.25 0.5`, P the model_match bench's params.txt of the CI run of e7b0556 at tt and at ss_cold: 0.250000,
   0.375000, 0.550781, 0.625000, 0.750000 at both): at most 0.00195 at tt and at ss_cold (one
   decision in 512), against the 0.01 of the row model_agreement. So with rshunt every whole run of
   the set that the issue names ended (five inputs at tt and at ss_cold, +0.5 FS at ff_hot, three
@@ -740,12 +740,12 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   it, counted from a run folder's cells.spice, 2026-12-25):** integ1 95 (drawn, extracted with
   parallel devices merged: two bootsw, sc1, ota1), clkgen 76, comp 29, sc2 28, summer 26, ota2 20,
   bias 15: 289 in all. In round A the tt run took 2385 s of CPU for 1814139 iterations (1.3 ms an
-  iteration, seven runs at once). The clock generator is the largest block
-  after the drawn integrator; whether it carries more than its function needs is not yet examined.
+  iteration, seven to eight runs at once). The clock generator is the largest block after the
+  drawn integrator; whether it carries more than its function needs is not yet examined.
 - **mod_dc at 1.08 V and 125 C (second review, case 2; pending mod_dc_lowv_hot), +0.5 FS:**
   `signoff sim signoff/sim.toml mod_dc --corner ss_cold,ff_hot --samples 0 -j 2 --at temp=125 --at
   vdd=1.08 --at vcm=0.54 --at vrefp=0.79 --at vrefn=0.29`, the committed deck (main) and round A's,
-  2026-12-25. ff devices: the committed deck ended, 0.748047, 3167 iterations a clock, 0.350 mW, no
-  decision against the summer's sign; round A's ended, 0.750000, 3165 a clock. ss devices: the committed deck ended, 0.750000, 3380 a
+  2026-12-25. ff devices: the committed deck ended, 0.748047, 3167 iterations a clock, 0.350 mW;
+  round A's ended, 0.750000, 3165 a clock. ss devices: the committed deck ended, 0.750000, 3380 a
   clock, 0.267 mW; round A's ended, 0.748047, 3378 a clock. No decision against the summer's sign in
   any. The pending row stays: these are private runs, not CI's.
