@@ -713,7 +713,8 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   0.298, no decision against the summer's sign); the nominal tt again 0.751953 (3101.1 a clock, the
   same as before); samples 1 and 2 ended (0.751953 each, 3060 and 3066 a clock, 0.254 and 0.261 mW).
   Sample 3 ended (0.751953, 3088 a clock, 0.261 mW). Against the model (`tclsh
-  scripts/model_run.tcl -params P -dc -0.5 -0.25 0.1 0.25 0.5`, P the model_match bench's params.txt of the CI run of e7b0556 at tt and at ss_cold: 0.250000,
+  scripts/model_run.tcl -params P -dc -0.5 -0.25 0.1 0.25 0.5`, P the model_match bench's
+  params.txt of the CI run of e7b0556 at tt and at ss_cold: 0.250000,
   0.375000, 0.550781, 0.625000, 0.750000 at both): at most 0.00195 at tt and at ss_cold (one
   decision in 512), against the 0.01 of the row model_agreement. So with rshunt every whole run of
   the set that the issue names ended (five inputs at tt and at ss_cold, +0.5 FS at ff_hot, three
