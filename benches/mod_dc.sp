@@ -75,7 +75,13 @@ xdut vdd vss clk vinp vinn vrefp vrefn dout gridsense_mod
 * - KLU as the linear solver (this deck has no .noise).
 * - reltol 1e-3 with chgtol 3e-14: the fF nodes keep the charge tolerance of reltol 1e-4 with
 *   chgtol 1e-13 (reltol x chgtol = 3e-17 C), the pF nodes take 1e-3.
-.option reltol=1e-3 chgtol=3e-14 klu
+* - rshunt 1 TOhm from every node to ground (issue 12, round A of 2026-12-25, docs/failures.md):
+*   with it every whole run of the set that model_match and the rows need ended (the five DC inputs
+*   at tt and at ss_cold, +0.5 FS at ff_hot, mismatch samples 1 to 3), where without it ss_cold
+*   +0.5 FS had stopped at 170.4 us. Why it helps is not shown (it gives the floating plates and
+*   latch nodes a DC path); it costs no iterations (3060 to 3107 a clock) and moves the circuit by
+*   nothing it can see: 1 pA at 1 V, 0.25 mV over a whole run on the integrators' pF.
+.option reltol=1e-3 chgtol=3e-14 klu rshunt=1e12
 * p1 as the windows read it, and p1 filtered by 1 ns (fine window) and by 5 ns (medium window)
 Bp1 p1c 0 V = v(xdut.p1)
 Rwf p1c wpf 1k

@@ -36,17 +36,17 @@ Schematic netlists with estimated wire loads, except the first integrator, which
 and simulated from its extraction in every bench that holds it. The figures are the worst of tt,
 ss_cold and ff_hot from the clean-clone CI run of e7b0556 (`bash .ci/run`, 2026-12-25: 55 passed, 0
 failed, 84.7 minutes; signoff/integ1.toml SIGNOFF PASS, signoff/gridsense.toml SIGNOFF OPEN with the
-rows on signoff/pending). The whole modulator (mod_dc) is not measured in CI: a
-whole run costs about 50 minutes of one thread and the locked rows need 43 of them, so CI cuts mod_dc
-at 6 minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures
+rows on signoff/pending). The whole modulator (mod_dc) is not measured in CI: a whole run
+costs about 40 minutes of one thread (round A, 2026-12-25) and the locked rows need 43 of them, so
+CI cuts mod_dc at 6 minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures
 below come from private whole runs of the committed circuit and are not signed off. The datasheet
 (docs/datasheet.md) has every row at every corner.
 
 | Row (specification) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7520 | tt | private whole run on the drawn first integrator (2026-12-24 late); not measured in CI |
-| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | - | ss_cold | not measured: at ss_cold +0.5 FS stops at 170.4 us (four other inputs end); before the drawn integrator 0.7480 to 0.7520 at the corners and samples 1 to 7 (fourth landing) |
-| Power, clock generator included (mod_dc) | <= 0.4 mW | 0.254 mW | tt | private whole run only |
+| Ones density, +0.5 FS through 5 kOhm legs (mod_dc) | 0.74 to 0.76 | 0.7520 | tt | private whole run on the drawn first integrator (round A, 2026-12-25); not measured in CI |
+| Ones density at every corner and under mismatch (30 samples) | 0.74 to 0.76 | - | - | not measured in CI; private whole runs with rshunt (round A, 2026-12-25): 0.7520 at tt and ss_cold, 0.7500 at ff_hot, 0.7520 in mismatch samples 1 to 3; the other 27 samples not run |
+| Power, clock generator included (mod_dc) | <= 0.4 mW | 0.254 mW | tt | private whole run only (round A, 2026-12-25) |
 | First OTA DC gain (ota1_dc) | >= 62 dB | 70.3 dB | ff_hot | met on the schematic |
 | First OTA phase margin, integrator load (ota1_loop) | >= 60 deg | 66.5 deg | ff_hot | met on the schematic |
 | Second OTA phase margin, integrator load (ota2_loop) | >= 60 deg | 77.0 deg | ff_hot | met on the schematic |
@@ -58,7 +58,7 @@ below come from private whole runs of the committed circuit and are not signed o
 | Model SNDR, -6 dBFS 2.094 kHz sine, noise estimate injected (model) | >= 76 dB | 81.3 dB | ff_hot | met (model; 82.3 dB at tt, 81.7 at ss_cold) |
 | Model SNDR at typical, stretch (model) | >= 80 dB | 82.3 dB | tt | met (model) |
 | Largest in-band tone at 0.004 FS DC, stretch (model) | <= -90 dBFS | -97.1 dBFS | tt | met (model) |
-| Model against transistors, five DC inputs (model_match) | <= 0.01 | - | - | not measured in CI (whole runs; pending) |
+| Model against transistors, five DC inputs (model_match) | <= 0.01 | 0.00195 | tt, ss_cold | not measured in CI (whole runs; pending); private whole runs of round A (2026-12-25) against the model |
 | Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported; the 20 mV budget (3 sigma) missed at ff_hot, 33.2 mV (project row, pending) |
 | Bootstrapped switch, every device's largest gate voltage (sw_ron) | <= 1.32 V | 1.465 V | ff_hot | missed at tt and ff_hot (project row, pending) |
 | sinc3 DC gain error; residue at 64 kHz multiples (sinc3_tb) | <= 1 LSB; <= 1 LSB | 1 LSB; 0 LSB | - | met (logic, Verilator) |
@@ -74,7 +74,7 @@ the Debian packages the project adds):
     make sim            # the whole modulator at tt, DC input +0.5 FS (make sim FS=0.25 for another):
                         # prints the minutes elapsed while it runs, then the ones density over 512
                         # clocks, the input it decodes to beside the one measured at the pins, power.
-                        # Slow: a whole run takes about 50 minutes of one thread (signoff/sim.toml
+                        # Slow: a whole run takes about 40 minutes of one thread (signoff/sim.toml
                         # gives it 72), not yet the 10 minutes aimed at; CI cuts its own mod_dc runs
                         # at 6 (signoff/pending, docs/failures.md, "Issue 12")
     make test           # the project's tests, the first integrator's layout, the whole sign-off

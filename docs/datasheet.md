@@ -61,8 +61,8 @@ The decimator, `sinc3` (rtl/sinc3.sv, synthesisable SystemVerilog):
 | SNDR, -6 dBFS 2.094 kHz sine, 8 kHz band | 82.3 dB | 81.7 dB | 81.3 dB | model with each corner's block figures and .noise estimate (the clean-clone CI run of e7b0556) |
 | Largest in-band tone, 0.004 FS DC | -97.1 dBFS | -97.3 dBFS | -98.7 dBFS | model (the same run) |
 | In-band input noise at 125 C, .noise estimate | 12.1 uVrms | 11.5 uVrms | 12.9 uVrms | noise bench on the schematic (the same run) |
-| Ones density at +0.5 FS DC (ideal 0.75) | 0.7520 | stopped at 170.4 us | - | transistors, drawn first integrator, private whole runs of mod_dc (2026-12-24 late); at ss_cold -0.5 to +0.25 FS ended (0.2500 to 0.6250); not measured in CI |
-| Power from VDD, clock generator included | 0.254 mW | 0.157 mW | - | the same private whole runs (ss_cold at the other inputs); the row (<= 0.4 mW) is judged at tt |
+| Ones density at +0.5 FS DC (ideal 0.75) | 0.7520 | 0.7520 | 0.7500 | transistors, drawn first integrator, private whole runs of mod_dc with rshunt (round A, 2026-12-25); at -0.5 to +0.25 FS 0.2480 to 0.6270 at tt and 0.2520 to 0.6250 at ss_cold; not measured in CI |
+| Power from VDD, clock generator included | 0.254 mW | 0.157 mW | 0.441 mW | the same private whole runs; the row (<= 0.4 mW) is judged at tt |
 | ota1 DC gain / ota2 DC gain | 76.8 / 72.2 dB | 78.1 / 71.9 dB | 70.3 / 57.9 dB | ota1_dc, ota2_dc on the schematic (the CI run of e7b0556) |
 | First integrator settling to 0.05 %, drawn and extracted | 145.3 ns | 177.4 ns | 130.9 ns | integ1_step on the drawn leaves (signoff/integ1.toml, the CI run of e7b0556); the top cell 147.2 / 181.2 / 132.0 ns |
 | Start-up of both integrators' CMFB, clocks after a 1 us ramp | 26 / 24 | 31 / 29 | 22 / 23 | startup bench, ota1 / ota2, drawn first integrator (the CI run of e7b0556) |

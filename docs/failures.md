@@ -750,3 +750,15 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   round A's ended, 0.750000, 3165 a clock. ss devices: the committed deck ended, 0.750000, 3380 a
   clock, 0.267 mW; round A's ended, 0.748047, 3378 a clock. No decision against the summer's sign in
   any. The pending row stays: these are private runs, not CI's.
+- **Round A landed:** `rshunt=1e12` is on main's deck (benches/mod_dc.sp, the .option line), with the
+  review's M5 row and the pending rows naming round A's figures. CI still cuts every whole run, so no
+  CI run has shown a whole run end (pending mod_dc rows).
+- **Trapezoidal integration with the limiters at three times their frequency (round T, 2026-12-25;
+  round A's deck with `method=trap`, the fine limiter at 12 GHz and the medium at 1.5 GHz).** Cost on
+  16 clocks at tt (a copy of the run folder of `signoff sim signoff/gridsense.toml mod_dc --corner tt
+  --samples 0 -j 1 --at nclk=16`): 25691 iterations (4879 accepted, 1956 rejected points) against
+  72170 for round A's deck in the same folder, -64 %; with the limiters at 8 and 1 GHz it stopped at
+  4.65 us. Eight whole runs at once (ss_cold at the five inputs, tt at -0.5 and +0.5 FS, ff_hot at
+  +0.5 FS): every one stopped ('timestep too small' at vinp), at 9.5 to 85.0 us, after 1100 to 1200
+  iterations a clock: five of them 253 to 260 ns into a clock (p1's fall and the decision), three 28
+  ns into it (p1's and p1d's rise, the bootstrapped switches' turn-on). Out, as rounds 4, 5 and 8.
