@@ -719,7 +719,8 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   decision in 512), against the 0.01 of the row model_agreement. So with rshunt every whole run of
   the set that the issue names ended (five inputs at tt and at ss_cold, +0.5 FS at ff_hot, three
   mismatch samples), where the committed deck had stopped at ss_cold +0.5 FS; the cost is
-  unchanged. Not on main: a CI run to land it did not fit this session (branch i12, 33653c8).
+  unchanged. Not on main then: a CI run to land it did not fit that session (branch i12, 33653c8);
+  it landed later ("Round A landed" below).
 - **Round E, one whole run (no fine or medium window, gear, committed cells; ss_cold +0.5 FS):**
   stopped at 10.51 us ('timestep too small' at vinp), 258 ns into clock 13: steps of 1.1 to 1.7 ns
   had crossed p1's fall, and the comparator's tail, cmpb and its outputs moved within one step (its
@@ -762,3 +763,14 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   +0.5 FS): every one stopped ('timestep too small' at vinp), at 9.5 to 85.0 us, after 1100 to 1200
   iterations a clock: five of them 253 to 260 ns into a clock (p1's fall and the decision), three 28
   ns into it (p1's and p1d's rise, the bootstrapped switches' turn-on). Out, as rounds 4, 5 and 8.
+- **Trapezoidal integration damped by xmu (round X, 2026-12-25; round A's deck with `method=trap
+  xmu=0.3` and the limiters at 12 GHz and 1.5 GHz, or `method=trap xmu=0.2` and the committed 4 GHz
+  and 0.5 GHz).** Eight whole runs at once, `signoff sim signoff/sim.toml mod_dc --corner C --samples
+  0 -j 1 --at fs_in=X` (ss_cold at -0.25 and +0.25 FS, ff_hot at +0.5 FS, tt at -0.5 FS, for each
+  variant), each capped at 45 minutes. xmu 0.2: all four stopped ('timestep too small' at vinp), at
+  15.16 us (tt -0.5 FS, 19 ns into clock 24), 21.74 us (ss_cold -0.25, 255 ns into clock 37), 33.46 us
+  (ff_hot +0.5, 253 ns into clock 61) and 70.87 us (ss_cold +0.25, 70 ns into clock 138), after 2210
+  to 2980 iterations a clock after the ramp. xmu 0.3: ss_cold -0.25 FS stopped at 50.32 us (26 ns into
+  clock 96, p1's and p1d's rise) after 2644 iterations a clock; the other three were stopped by hand
+  after eight minutes, none stopped by then. The damping gives back most of trap's saving (gear's
+  3100 a clock) and the stops stay at the same two events. Out.
