@@ -774,3 +774,25 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   clock 96, p1's and p1d's rise) after 2644 iterations a clock; the other three were stopped by hand
   after eight minutes, none stopped by then. The damping gives back most of trap's saving (gear's
   3100 a clock) and the stops stay at the same two events. Out.
+
+## The model's figures from one record (CI run of 9c24cef, 2026-12-25)
+
+- **The model's ss_cold figures moved again between CI runs:** in the clean-clone CI run of 9c24cef
+  (55 passed, 0 failed, 93.4 minutes) SNDR at ss_cold is 83.7 dB and x2's peak at 0.9 FS 0.5165 V
+  (81.7 dB and 0.4797 V in that of e7b0556, 83.6 dB and 0.4597 V in that of 4d96ec1), with no change
+  to the model, its benches or the cells; integ1_step at ss_cold 177.413 ns (177.668 and 177.42).
+  Examined on the model alone with that run's ss_cold params.txt (Verilator, model/gridsense_model.sv
+  through scripts/model_sim.tcl, a private script; records of 2^16 clocks as the model bench runs
+  them): tau_ns nudged by -0.004 % to +0.14 % (the last is 177.668 ns's tau) moves SNDR from 83.37 to
+  83.91 dB; the noise seed 1 to 6 at the same params gives 83.72, 81.90, 82.50, 81.93, 82.62, 81.55
+  dB. So one record's SNDR spreads by about 2 dB with the noise sequence, and any change that moves
+  the bit pattern draws another sample from that spread: the moves between CI runs are that spread,
+  not a change of the circuit. The row's margin (76 dB) is far larger; the figure in the docs is the
+  CI run's record at seed 1, as the bench runs it.
+- **x2's peak at 0.9 FS DC is a record's extreme, and at ss_cold it reaches ota2's clipping level.**
+  The same records at 0.9 FS DC, seeds 1 to 8, each corner's params.txt of the CI run of 9c24cef: tt
+  0.4454 to 0.5205 V, ss_cold 0.4482 to 0.5453 V, ff_hot 0.5129 to 0.5540 V; at ss_cold seeds 2, 4
+  and 8 reach the model's clipping level (x2_lim_v 0.5453 V, where ota2's gain falls to 40 dB) for 2,
+  2 and 4 clocks; the density is 0.949997 in every record. The pending row said x2 stays inside the
+  40 dB range; for ss_cold that holds only for some records. The row stays missed (R9); the lever is
+  the loop's scaling (k2 or the summer's x2 weight), not tried.

@@ -19,7 +19,7 @@ says so; the second review's cases S1 and S2 are the two cases of that review.
 | R6 | Comparator latch polarity | `comp` is a StrongARM into inverters and a NAND latch (both inputs high hold); `comp_timing`: decision at 1 mV, v held through the reset, dout margin to clk's rise (rows comp_decision, comp_holds, comp_dout_margin) | met: decision 0.56 to 1.57 ns (ss_cold worst), v held 1, dout margin >= 228.3 ns, v valid 12.1 ns before the DAC phase | signoff sim, every corner |
 | R7 | Summing nodes "reset in p1" | sc1 resets only the Cs top plates; `mod_dc` prints ota1's summing-node CM minus vcmx (row summing_node_cm) | within the row in ten whole runs: 7.2 mV (tt), 3.9 (ss_cold), 13.7 (ff_hot), 6.9 to 7.3 (mismatch samples 1 to 7) against +-30 mV; not measured in CI (pending) | private whole runs of mod_dc, fourth landing |
 | R8 | SNDR band counts the window's DC leakage | scripts/sndr.tcl counts noise and tones from bin 4 (bins 0 to 3 hold the 4-term Blackman-Harris window's DC leakage) to 8 kHz, signal +-3 bins; tests/test_sndr.tcl group known: a sine with a DC offset of 0.2 FS reads the SNDR of the same record without it within 0.01 dB (four seeds); group comb: tones centred on every bin from 4 to 259, seven offsets, idle and with a signal, each summed noise equal to the bins its noise set holds within 1e-4 dB; planted faults sndr_doubled_bin and sndr_missing_bin are caught by the comb group | closed | `tclsh tests/test_sndr.tcl` (2026-12-24, all groups pass) |
-| R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model (bench model) prints the largest x1 and x2 for the -6 dBFS sine and at 0.9 FS DC (rows x1_swing_sine, x2_swing_sine, x2_swing_0p9fs) | ota2 gain at +-0.45 V 65.4 dB at ss_cold (met); at +0.5 FS x2 peaks at 0.081 to 0.139 V differential in ten whole runs (fourth landing); model, -6 dBFS sine: x1 0.2245 to 0.2274 V, x2 0.1887 to 0.1986 V (met); model, 0.9 FS DC: x2 0.5121 V at tt, 0.5139 at ss_cold, 0.5511 at ff_hot, past +-0.45 V (open: x2_swing_0p9fs pending), inside the 40 dB range (0.545 V at ss_cold), density 0.9500 | signoff sim ota2_dc and model, every corner, 2026-12-24 |
+| R9 | x2 swing has no margin | k2 = 0.4 (Ci2 = 1.0 pF), summer 1 : 8 : 10; `ota2_dc` at ss_cold (row ota2_swing); `mod_dc` prints x1_peak_v and x2_peak_v at +0.5 FS; the model (bench model) prints the largest x1 and x2 for the -6 dBFS sine and at 0.9 FS DC (rows x1_swing_sine, x2_swing_sine, x2_swing_0p9fs) | ota2 gain at +-0.45 V 65.4 dB at ss_cold (met); at +0.5 FS x2 peaks at 0.081 to 0.139 V differential in ten whole runs (fourth landing); model, -6 dBFS sine: x1 0.2245 to 0.2274 V, x2 0.1887 to 0.1986 V (met); model, 0.9 FS DC: x2 0.5121 V at tt, 0.5139 at ss_cold, 0.5511 at ff_hot, past +-0.45 V (open: x2_swing_0p9fs pending), inside the 40 dB range (0.545 V at ss_cold), density 0.9500; later (CI run of 9c24cef) x2 0.4826 / 0.5165 / 0.5129 V, and at ss_cold three of eight noise seeds reach the 40 dB limit for 2 to 4 clocks (docs/failures.md, "The model's figures from one record") | signoff sim ota2_dc and model, every corner, 2026-12-24 |
 | R10 | Missing complements and references | clkgen exports every complement (dacpb, dacnb among them), ota exports cmref; `clkgen_timing` (rows clk_nonoverlap, clk_nonoverlap_complements, clk_delay, clk_dac_break_before_make), with the modulator's gate loads on each phase since L8. The summer's p-to-n short of the plan is gone: first-landing review L2 corrected it (bottom plates to vcmo, top plates to vcmx in p2) | met: tno 5.63 to 6.97 ns, complements 5.48 to 6.77 ns, td 2.32 to 2.78 ns, p1 and p2 high >= 230.97 ns, DAC phases break before make (251.97 ns gap) | signoff sim clkgen_timing, every corner, fourth landing |
 | S1 | No transistor-level check would notice a dead second integrator (second review, case 1) | `mod_dc` samples u, x1, x2, y and v every clock and checks them against the loop equations (rows loop_x1_equation, loop_x2_equation, loop_summer_equation); tests/test_mod_dc_post.tcl shows that a first-order loop (x2 dead) still gives 0.75 but an x2 error of 1.0 | held for the plan (a first-order loop gives exactly 0.75 at +0.5 FS: shown by tests/test_mod_dc_post.tcl, x2dead_half); the rows exist, mod_dc gives no figure yet (pending) | signoff run; make test |
 | S2 | OTA headroom never checked at 1.08 V and 125 C (second review, case 2) | rows ota1_swing_lowv_hot, ota2_swing_lowv_hot, bias_start_lowv_hot at ss and ff devices, 1.08 V, 125 C; mod_dc at that point runs privately only (pending mod_dc_lowv_hot) | held: ota1's gain at +-0.3 V falls to 57.0 dB with ff devices at 1.08 V, 125 C (63.7 with ss); ota2 48.9 dB (met); bias starts (met); mod_dc there, +0.5 FS, committed deck: 0.750000 with ss and 0.748047 with ff devices, both ended (private whole runs, `signoff sim signoff/sim.toml mod_dc --corner ss_cold,ff_hot --at temp=125 --at vdd=1.08 ...`, 2026-12-25; not in CI, pending) | signoff sim, every corner |
