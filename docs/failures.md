@@ -774,6 +774,16 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   clock 96, p1's and p1d's rise) after 2644 iterations a clock; the other three were stopped by hand
   after eight minutes, none stopped by then. The damping gives back most of trap's saving (gear's
   3100 a clock) and the stops stay at the same two events. Out.
+- **No fine or medium window with rshunt (round N, 2026-12-25; main's deck of 16a070d with the
+  fine and medium limiters set to zero, the ramp window kept; gear, or `method=trap`).** Whether
+  rshunt, which let round A's windowed deck end everywhere, also lets the window-less deck end (rounds
+  1, 3, 7 and E had stopped without it). Eight whole runs at once (ss_cold -0.5 and +0.1 FS, tt and
+  ff_hot +0.5 FS, for each method), `signoff sim signoff/sim.toml mod_dc --corner C --samples 0 -j 1
+  --at fs_in=X`: gear stopped at ss_cold -0.5 FS at 6.12 us (256 ns into clock 5, the decision) and
+  at tt +0.5 at 47.38 us (20 ns into clock 90, p1's and p1d's rise), 1630 iterations a clock after the ramp there;
+  trap stopped at ss_cold -0.5 at 9.53 us (257 ns into clock 12), ff_hot +0.5 at 60.57 us (22 ns into
+  clock 117) and ss_cold +0.1 at 54.23 us (27 ns into clock 104), after 870 to 1590 a clock. The other
+  three were stopped by hand after about four minutes. rshunt does not stand in for the windows: out.
 
 ## The model's figures from one record (CI run of 9c24cef, 2026-12-25)
 
