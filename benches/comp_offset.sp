@@ -1,6 +1,8 @@
 comp_offset: input offset of the comparator from a slow differential ramp
-* comp alone, cmp from a bench pulse at 2.048 MHz (high = decide). Input common mode: a fixed
-* bench level of 0.30 V (vcmx), the PMOS pair's tightest headroom at 1.08 V.
+* comp alone, cmp from a bench pulse at 2.048 MHz (high = decide). Input common mode: vcmx =
+* VDD/4 as the bias cell makes it and the summer's top plates sit at it (0.27 V at 1.08 V, 0.30 V at
+* 1.2 V, 0.33 V at 1.32 V); until 2026-12-25 a fixed 0.30 V at every corner (pending
+* comp_bench_input_cm).
 * The differential input vd = inp - inn ramps from -30 mV at the first decision (k = 0) to
 * +30 mV at k = 300: 0.2 mV a clock, so the resolution is 0.2 mV over +-30 mV.
 * offset_mv = vd at the first decision that gives v = 1 (inp > inn decided), i.e. the input at
@@ -29,7 +31,7 @@ comp_offset: input offset of the comparator from a slow differential ramp
 * Also printed, to show that every decision resolves inside the window:
 *   flip_decision_ns  from cmp's rise to v's rise at the flip decision (the one nearest metastability)
 *   decision_max_ns   the slowest of all 301 decisions, from cmp's rise to |op - on| past VDD/2
-.param tclk=488.28125n t0=100n vstart=-30m vstep=0.2m nstep=300 vcmx=0.30
+.param tclk=488.28125n t0=100n vstart=-30m vstep=0.2m nstep=300 vcmx={vdd/4}
 .param flim=2e9 wpre=0.2n wpost=4n
 * the window: centre wmid after each cmp rise (t0 + k tclk), half-width whw, cosine of the phase at
 * the half-width wcos, and a softness wsoft that makes its edges about 30 ps wide

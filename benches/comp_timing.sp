@@ -1,11 +1,12 @@
 comp_timing: decision time, v held through the reset, dout margin and kickback of comp
 * Design review R6, first-landing review L8. The real clock arrangement: clkgen from clk (2.048 MHz,
 * 0/VDD, 50 %); its cmp (NOT p1) clocks the comparator Xa, whose v feeds clkgen's DAC gating.
-* Input common mode: a fixed bench level of 0.30 V (vcmx).
+* Input common mode: vcmx = VDD/4, as the bias cell makes it for the summer's top plates (a fixed
+* 0.30 V at every corner until 2026-12-25).
 * Xa: ideal sources, vd = +1 mV in cycles 0..2, -1 mV in cycles 3..4, +1 mV from cycle 5
 *     (vd changes in the middle of p1, while the comparator is in reset).
 * Xk: kickback. Each input is a 1.14 pF floating node (the summer's output), set to
-*     0.30 V +- 0.5 mV by a bench switch in p2 and left floating from p2's fall through the reset
+*     vcmx +- 0.5 mV by a bench switch in p2 and left floating from p2's fall through the reset
 *     (p1's rise, cmp's fall), p1 and the decision to p2's rise, as the summer's top plates are.
 * Loads (L8): clkgen's outputs carry the modulator's gates as in clkgen_timing (the same kit devices
 * at the same bench levels, and the 20 fF wire on each net; see that bench for the list). cmp carries
@@ -45,7 +46,7 @@ comp_timing: decision time, v held through the reset, dout margin and kickback o
 * The limiter loads nothing and changes only the step. At ss_cold (`signoff sim signoff/gridsense.toml
 * comp_timing --corner ss_cold`, 2026-12-24) it moved decision_ns from 1.521 ns (tmax 1 ns alone, the
 * first cut) to 1.602 ns; at 4 GHz (--at flim=4e9) 1.603 ns, and kickback_mv 3.801 and 3.811 mV.
-.param tclk=488.28125n vcmx=0.30
+.param tclk=488.28125n vcmx={vdd/4}
 .param flim=2e9 wsoftt=30p
 * decision window: centre wdm after clk's rise, half-width wdh; reset window: wrm, wrh
 .param wdm={294.14n+14n} wdh=9n wrm={50n+24n} wrh=12n

@@ -602,6 +602,14 @@ Checks: `signoff extract signoff/integ1.toml integ1`, `signoff run signoff/integ
      rejected before an offset run.
   The row stays pending. What is left: a wider or longer input pair (more input capacitance on the
   summer's tops, so the summer's attenuation, kickback and whole runs again), or a preamplifier.
+- **The comparator benches at the summer's input CM (pending comp_bench_input_cm, 2026-12-25).**
+  comp_offset and comp_timing had driven the comparator at a fixed 0.30 V at every corner, while the
+  summer's top plates sit at the bias cell's vcmx = VDD/4 (0.27 V at 1.08 V, 0.33 V at 1.32 V). Both
+  benches now take vcmx = VDD/4 from the corner's supply. `signoff sim signoff/gridsense.toml
+  comp_offset --corner C --samples 30 -j 8`: 3 sigma 30.6 mV at ff_hot (33.2 at 0.30 V), 10.59 mV at
+  ss_cold (9.53), 18.05 mV at tt (unchanged: VDD/4 is 0.30 V there); `comp_timing --corner C`:
+  decision 0.792 / 1.598 / 0.553 ns, kickback 3.79 / 3.27 / 3.93 mV at tt / ss_cold / ff_hot, dout
+  margin and DAC setup as before, every row met. comp_offset_budget_corners stays missed at ff_hot.
 
 ## Issue 13: whole runs on the drawn first integrator (design review M5)
 
