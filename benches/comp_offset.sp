@@ -1,8 +1,8 @@
 comp_offset: input offset of the comparator from a slow differential ramp
 * comp alone, cmp from a bench pulse at 2.048 MHz (high = decide). Input common mode: vcmx =
 * VDD/4 as the bias cell makes it and the summer's top plates sit at it (0.27 V at 1.08 V, 0.30 V at
-* 1.2 V, 0.33 V at 1.32 V); until 2026-12-25 a fixed 0.30 V at every corner (pending
-* comp_bench_input_cm).
+* 1.2 V, 0.33 V at 1.32 V); until 2026-12-25 a fixed 0.30 V at every corner (docs/failures.md,
+* "Issue 13: the comparator's offset").
 * The differential input vd = inp - inn ramps from -30 mV at the first decision (k = 0) to
 * +30 mV at k = 300: 0.2 mV a clock, so the resolution is 0.2 mV over +-30 mV.
 * offset_mv = vd at the first decision that gives v = 1 (inp > inn decided), i.e. the input at
