@@ -34,8 +34,8 @@ with k1 = Cs1/Ci1 = 1/4 and k2 = Cs2/Ci2 = 0.4: STF = 1, NTF = (1 - z^-1)^2.
 Schematic netlists with estimated wire loads, except the first integrator, which is drawn whole
 (layout/integ1.tcl: bootsw, sc1, ota1 and the top cell; zero DRC errors and an LVS match for each)
 and simulated from its extraction in every bench that holds it. The figures are the worst of tt,
-ss_cold and ff_hot from the clean-clone CI run of 9c24cef (`bash .ci/run`, 2026-12-25: 55 passed, 0
-failed, 93.4 minutes; signoff/integ1.toml SIGNOFF PASS, signoff/gridsense.toml SIGNOFF OPEN with the
+ss_cold and ff_hot from the clean-clone CI run of c142deb (`bash .ci/run`, 2026-12-25: 55 passed, 0
+failed, 103.6 minutes; signoff/integ1.toml SIGNOFF PASS, signoff/gridsense.toml SIGNOFF OPEN with the
 rows on signoff/pending). The whole modulator (mod_dc) is not measured in CI: a whole run
 costs about 40 minutes of one thread (round A, 2026-12-25) and the locked rows need 43 of them, so
 CI cuts mod_dc at 6 minutes and model_match at 10 (signoff/pending; docs/failures.md, "Issue 12"). Its figures
@@ -55,11 +55,11 @@ below come from private whole runs of the committed circuit and are not signed o
 | Start-up of both CMFB loops after a 1 us ramp, adverse starts (startup) | <= 32 clocks | 31 | ss_cold | met (project rows); the 1 ms ramp not run |
 | Bias start-up after a 1 us / 1 ms supply ramp (bias_start) | <= 1 us | 0.32 / 0 us | ss_cold | met |
 | In-band input noise at 125 C, .noise estimate (noise) | <= 20 uVrms | 12.9 uVrms | ff_hot | met on the schematic |
-| Model SNDR, -6 dBFS 2.094 kHz sine, noise estimate injected (model) | >= 76 dB | 81.3 dB | ff_hot | met (model; 82.3 dB at tt, 83.7 at ss_cold; one record, which spreads by about 2 dB with the noise seed) |
+| Model SNDR, -6 dBFS 2.094 kHz sine, noise estimate injected (model) | >= 76 dB | 81.3 dB | ff_hot | met (model; 82.3 dB at tt, 81.6 at ss_cold; one record, which spreads by about 2 dB with the noise seed) |
 | Model SNDR at typical, stretch (model) | >= 80 dB | 82.3 dB | tt | met (model) |
 | Largest in-band tone at 0.004 FS DC, stretch (model) | <= -90 dBFS | -97.1 dBFS | tt | met (model) |
 | Model against transistors, five DC inputs (model_match) | <= 0.01 | 0.00195 | tt, ss_cold | not measured in CI (whole runs; pending); private whole runs of round A (2026-12-25) against the model |
-| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported; the 20 mV budget (3 sigma) missed at ff_hot, 33.2 mV (project row, pending) |
+| Comparator offset, sigma of 30 samples (comp_offset) | reported | 5.91 mV | tt | reported; the 20 mV budget (3 sigma) missed at ff_hot, 30.6 mV at the summer's CM (project row, pending) |
 | Bootstrapped switch, every device's largest gate voltage (sw_ron) | <= 1.32 V | 1.465 V | ff_hot | missed at tt and ff_hot (project row, pending) |
 | sinc3 DC gain error; residue at 64 kHz multiples (sinc3_tb) | <= 1 LSB; <= 1 LSB | 1 LSB; 0 LSB | - | met (logic, Verilator) |
 | sinc3 bench failures; unknown outputs after reset (sinc3_tb, sinc3_reset) | 0; 0 | 0; 0 | - | met (logic, Verilator and Icarus) |

@@ -805,7 +805,7 @@ runs of cost; N + 8 clocks with the ramp) or `signoff sim signoff/sim.toml mod_d
   83.91 dB; the noise seed 1 to 6 at the same params gives 83.72, 81.90, 82.50, 81.93, 82.62, 81.55
   dB. So one record's SNDR spreads by about 2 dB with the noise sequence, and any change that moves
   the bit pattern draws another sample from that spread: the moves between CI runs are that spread,
-  not a change of the circuit. The row's margin (76 dB) is far larger; the figure in the docs is the
+  not a change of the circuit (the next CI run, of c142deb, drew 81.6 dB and 0.5175 V). The row's margin (76 dB) is far larger; the figure in the docs is the
   CI run's record at seed 1, as the bench runs it.
 - **x2's peak at 0.9 FS DC is a record's extreme, and at ss_cold it reaches ota2's clipping level.**
   The same records at 0.9 FS DC, seeds 1 to 8, each corner's params.txt of the CI run of 9c24cef: tt
