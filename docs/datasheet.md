@@ -76,8 +76,8 @@ gain is exact except at full scale (+32768 saturates to +32767: 1 LSB), and tone
 that loads the word, plus the filter's group delay of 46.5 input samples.
 
 Not yet met or not yet measured (each on `signoff/pending` with its figure): the whole modulator's
-rows in CI (a whole run costs about 50 minutes of one thread), the model's agreement with the
-transistors in CI, x2's swing at 0.9 FS DC (0.48 to 0.51 V against ota2's +-0.45 V linear range,
+rows in CI (a whole run costs about 40 minutes of one thread), the model's agreement with the
+transistors in CI, x2's swing at 0.9 FS DC (0.48 to 0.52 V against ota2's +-0.45 V linear range,
 model; up to 0.545 V at ss_cold in other noise seeds), ota1's gain at +-0.3 V at 1.08 V and 125 C, the bootstrapped switch's device voltages at tt
 and ff_hot (1.36 and 1.46 V against 1.32 V), the comparator's offset budget at ff_hot (3 sigma
 30.6 mV at the summer's input CM against 20 mV), and the start-up through a 1 ms supply ramp.
