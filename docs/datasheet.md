@@ -152,7 +152,7 @@ Figures from the clean-clone CI run of c142deb (2026-12-25: 55 passed, 0 failed)
 | v valid before the DAC phase rises (architecture section 2: tno + td - 1 ns after p1 falls) | >= 1 ns | tt: 12.074; ss_cold: 14.481; ff_hot: 12.155 | transistors, schematic | met |
 | kickback on a 1.14 pF floating summer node, larger of CM and differential peaks | <= 5 mV | tt: 3.79005; ss_cold: 3.26955; ff_hot: 3.9318 | transistors, schematic | met |
 | comparator offset, 3 sigma of 30 mismatch samples, the architecture's 20 mV budget | <= 20 mV | tt, 3sigma of 30 samples: -17.409414483592922; tt, 3sigma of 30 samples: 18.049414483592923 | transistors, schematic | met |
-| comparator offset, 3 sigma of 30 mismatch samples at each corner, the architecture's 20 mV budget | <= 20 mV | tt, 3sigma of 30 samples: -17.409414483592922; tt, 3sigma of 30 samples: 18.049414483592923; ss_cold, 3sigma of 30 samples: -10.05411918953901; ss_cold, 3sigma of 30 samples: 10.587452522872345; ff_hot, 3sigma of 30 samples: -29.781632048404127; ff_hot, 3sigma of 30 samples: 30.59496538173746 | transistors, schematic | pending: missed at ff_hot: 3 sigma 30.6 mV of 30 samples (sigma 10.06 mV) at the input CM the summer gives it, vcmx = VDD/4 = 0.33 V (`signoff sim signoff/gridsense.toml comp_offset --corner ff_hot --samples 30`, 2026-12-25); 33.2 mV at the bench's earlier fixed 0.30 V (fourth landing) against the architecture's 20 mV budget; met at ss_cold (10.59 mV at 0.27 V) and tt (18.05 mV at 0.30 V) in the same runs; design review M4. Three attempts (docs/failures.md, "Issue 13: the comparator's offset"): 4x cross-coupled area (an SR latch held at mid-rail, rejected), tail switch halved (best, 28.3 mV at ff_hot at 0.30 V, kickback 4.90 of 5 mV at ss_cold; still missed, not taken), tail at a quarter (kickback 6.33 mV, rejected); left: a larger input pair or a preamplifier |
+| comparator offset, 3 sigma of 30 mismatch samples at each corner, the architecture's 20 mV budget | <= 20 mV | tt, 3sigma of 30 samples: -17.409414483592922; tt, 3sigma of 30 samples: 18.049414483592923; ss_cold, 3sigma of 30 samples: -10.05411918953901; ss_cold, 3sigma of 30 samples: 10.587452522872345; ff_hot, 3sigma of 30 samples: -29.781632048404127; ff_hot, 3sigma of 30 samples: 30.59496538173746 | transistors, schematic | pending: missed at ff_hot: 3 sigma 30.6 mV of 30 samples (sigma 10.06 mV) at the input CM the summer gives it, vcmx = VDD/4 = 0.33 V (`signoff sim signoff/gridsense.toml comp_offset --corner ff_hot --samples 30`, 2026-12-25, and the clean-clone CI run of c142deb); 33.2 mV at the bench's earlier fixed 0.30 V (fourth landing) against the architecture's 20 mV budget; met at ss_cold (10.59 mV at 0.27 V) and tt (18.05 mV at 0.30 V) in the same runs; design review M4. Three attempts (docs/failures.md, "Issue 13: the comparator's offset"): 4x cross-coupled area (an SR latch held at mid-rail, rejected), tail switch halved (best, 28.3 mV at ff_hot at 0.30 V, kickback 4.90 of 5 mV at ss_cold; still missed, not taken), tail at a quarter (kickback 6.33 mV, rejected); left: a larger input pair or a preamplifier |
 | non-overlap between p1d fall and p2 rise and between p2d fall and p1 rise (design review R10) | >= 3 ns | tt: 5.631; ss_cold: 6.973; ff_hot: 5.689 | transistors, schematic | met |
 | non-overlap counted on the complements too | >= 3 ns | tt: 5.483; ss_cold: 6.765; ff_hot: 5.572 | transistors, schematic | met |
 | delay of p1d and p2d after p1 and p2, both edges | >= 1.5 ns | tt: 2.316; ss_cold: 2.775; ff_hot: 2.458 | transistors, schematic | met |

@@ -94,5 +94,5 @@ it is cut with mod_dc's whole runs (M1).
 | M1 | A whole run costs about 40 minutes | mod_dc prints iters_per_clock and rejected_share; rounds of whole runs of step-control and design variants (docs/failures.md, "Issue 12", rounds 1 to 8); the run's time measured by part (`rusage all`) | open: the committed deck stays at 3123 to 3136 iterations a clock, rejected_share 0.299 (five whole runs at tt). 90 % of a run's time is the devices' load, 1.72 ms an iteration, so 10 minutes needs about 800 iterations a clock; every variant below 3000 a clock stopped (no windows with gear, about 1600 a clock; trap with or without the windows, 810 to 970); each stop is a NaN solution from which every retry starts (round 7). The step control alone does not reach the target; fewer devices and events a clock are the levers left. On the drawn first integrator (issue 13): 3101.5 iterations a clock at tt and 3077 to 3082 at ss_cold, rejected_share 0.298 to 0.299, about 3000 s of CPU a run (`signoff sim signoff/sim.toml mod_dc --corner C --samples 0 -j 1`, 2026-12-24 late) | private whole runs, `ngspice -b` under signoff's corner header, 2026-12-24 (rounds 7 and 8 in the evening) |
 | M2 | ota1's SC-CMFB start-up | benches/startup.sp: bias, clkgen, the drawn integ1 and integ2 in three copies (benign; outputs at 0 V with cmfb and the booster gates at VDD; the reverse), the clock running through a 1 us supply ramp; project rows ota1_startup and ota2_startup (at most 32 clocks until the output CM stays within 20 mV of the benign level). Fixes: SC-CMFB refresh caps 0.05 -> 0.2 pF, and the bias cell's CM divider 3x stiffer, whose vcmx and vcmo the start-up charge had pushed away (docs/failures.md, "Issue 13: start-up") | answered for the 1 us ramp: ota1 26 / 31 / 22 clocks, ota2 24 / 29 / 23 at tt / ss_cold / ff_hot (36 and 35 at tt before the divider); the 1 ms ramp is not run (pending startup_1ms_ramp: 2048 clocks a start). The ic1 start is the second DC state found in the fourth landing with wider PMOS units (booster off, gp at VDD, outputs near 0 V): the committed ota1, drawn, leaves it within the same clocks | `signoff sim signoff/gridsense.toml startup --corner C -j 1`, 2026-12-24 (late); the same figures in the clean-clone CI run of e7b0556 |
 | M3 | The extracted settling row is not the drawn integrator | layout/integ1.tcl draws the integ1 top cell (two bootsw, sc1, ota1 placed and wired, a second Magic run on the leaves' GDS); signoff/integ1.toml judges it whole (DRC, LVS, pex) and simulates every drawn cell from Magic's extraction with parallel devices merged (layout/extract.tcl); the settling benches hold only drawn cells and drive the phases and the bias as clkgen and bias present them (benches/integ1_drive.inc): integ1_top_step holds the top cell (project row integ1_settling_top), integ1_step the drawn leaves with the 20 fF wiring estimates (the locked row names cell sc1, which a bench with the flat top cell does not hold: pending 'tool:' row integ1_settling_whole_locked); a planted assembly fault (ota1's inputs crossed in the top cell) for LVS; signoff/gridsense.toml simulates the drawn integ1 in every bench that holds it | answered: zero DRC errors and an LVS match for bootsw, sc1, ota1 and integ1 (0.227 mm2); settling on the top cell 147.189 ns at tt, 181.175 at ss_cold, 132.043 at ff_hot, on the leaves 145.34, 177.399, 130.867 (the bench's divider at the bias cell's new 13.5 kOhm units, and its first p1 edge 1.3 ns off ngspice's grid of maximum steps, after CI runs of 4d96ec1 and 17aabf2 stopped the runs at ss_cold on that edge: docs/failures.md, "Issue 13: the settling runs at ss_cold in CI") | DRC, LVS, pex, the planted faults and both settling rows from the clean-clone CI run of e7b0556 (2026-12-25: 55 passed, 0 failed; signoff/integ1.toml SIGNOFF PASS) |
-| M4 | Records and misses kept as notes | the model's R9 figures are rows (x1_swing_sine, x2_swing_sine, x2_swing_0p9fs); bootsw's stress is the row sw_boot_stress_all (every device's largest gate-source and gate-drain voltage in sw_ron); the comparator's budget at every corner is the row comp_offset_budget_corners | partly answered: sw_boot_stress_all on the drawn bootsw's extraction missed at tt (1.359 V) and ff_hot (1.465), met at ss_cold (1.265), worst at the delay chain's cdl (CI run of e7b0556); on the schematic 1.411, 1.382, 1.451 V at Xpgon, where Cb's bottom plate dips below vss at turn-on (2026-12-24 evening); comp_offset_budget_corners met at ss_cold (9.53 mV), missed at ff_hot (33.2 mV, fourth landing), both at a fixed 0.30 V input CM; at the summer's CM (vcmx = VDD/4, the benches since 2026-12-25) 10.59 mV at ss_cold, 18.05 at tt, 30.6 at ff_hot, still missed; both pending. Tried: bootsw with a second NMOS from bb to the input (1.339 V at tt, worst moved to the NOR; not taken, bootsw is drawn); the comparator's cross-coupled pairs at 4x area (an SR latch held at mid-rail, rejected), its tail switch halved (28.3 mV at ff_hot, kickback 4.90 of 5 mV at ss_cold; still missed, not taken) and quartered (kickback 6.33 mV, rejected), docs/failures.md "Issue 13" | `signoff sim signoff/gridsense.toml sw_ron --corner C` and `comp_offset --corner ss_cold --samples 30`, 2026-12-24 evening; the attempts on scratch copies with `comp_offset --corner ff_hot --samples 30` and `comp_timing --corner ss_cold`, 2026-12-24 late |
+| M4 | Records and misses kept as notes | the model's R9 figures are rows (x1_swing_sine, x2_swing_sine, x2_swing_0p9fs); bootsw's stress is the row sw_boot_stress_all (every device's largest gate-source and gate-drain voltage in sw_ron); the comparator's budget at every corner is the row comp_offset_budget_corners | partly answered: sw_boot_stress_all on the drawn bootsw's extraction missed at tt (1.359 V) and ff_hot (1.465), met at ss_cold (1.265), worst at the delay chain's cdl (CI run of e7b0556); on the schematic 1.411, 1.382, 1.451 V at Xpgon, where Cb's bottom plate dips below vss at turn-on (2026-12-24 evening); comp_offset_budget_corners met at ss_cold (9.53 mV), missed at ff_hot (33.2 mV, fourth landing), both at a fixed 0.30 V input CM; at the summer's CM (vcmx = VDD/4, the benches since 2026-12-25) 10.59 mV at ss_cold, 18.05 at tt, 30.6 at ff_hot, still missed; both pending. Tried: bootsw with a second NMOS from bb to the input (1.339 V at tt, worst moved to the NOR; not taken, bootsw is drawn); the comparator's cross-coupled pairs at 4x area (an SR latch held at mid-rail, rejected), its tail switch halved (28.3 mV at ff_hot, kickback 4.90 of 5 mV at ss_cold; still missed, not taken) and quartered (kickback 6.33 mV, rejected), docs/failures.md "Issue 13" | `signoff sim signoff/gridsense.toml sw_ron --corner C` and `comp_offset --corner ss_cold --samples 30`, 2026-12-24 evening; the attempts on scratch copies with `comp_offset --corner ff_hot --samples 30` and `comp_timing --corner ss_cold`, 2026-12-24 late; at the summer's CM `comp_offset --corner C --samples 30 -j 8` and `comp_timing --corner C`, 2026-12-25, and the clean-clone CI run of c142deb (the same figures) |
 | M5 | The whole run ends only where it was tuned | the committed deck at tt at model_match's five inputs: every run ended (0.248047 to 0.750000, no decision error; the model within 0.00195); on the drawn first integrator (issue 13) at ss_cold: -0.5, -0.25, +0.1, +0.25 FS ended (0.250000, 0.375000, 0.548828, 0.625000), +0.5 FS stopped at 170.4 us at vinp; tt +0.5 FS ended (0.751953). Then round A (issue 12): the same deck with rshunt 1 TOhm on its .option line, fifteen whole runs: the five inputs at tt and at ss_cold, +0.5 FS at ff_hot, the nominal tt again and mismatch samples 1 to 3 at tt | answered for that set, not in CI: with rshunt every one of the fifteen ended (ss_cold 0.251953, 0.375000, 0.548828, 0.625000, 0.751953; tt 0.248047, 0.376953, 0.550781, 0.626953, 0.751953; ff_hot 0.750000; samples 0.751953 each), no decision against the summer's sign, the model within 0.00195 at tt and ss_cold; rshunt is on main's deck. CI still cuts every whole run (M1), so no CI run has shown it; why rshunt helps is not shown | private whole runs, 2026-12-24; on the drawn integrator `signoff sim signoff/sim.toml mod_dc --corner C --samples 0 -j 1 --at fs_in=X`, 2026-12-24 late; round A the same command on the deck with rshunt, 2026-12-25 (docs/failures.md, "Issue 12: rounds of 2026-12-25") |
